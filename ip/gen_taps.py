@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""keeprail tap plan: writes ip/delay_line.sp, ip/capture_bank.sp and ip/keeprail.sp."""
+"""keeprail tap plan: writes ip/delay_line.sp, ip/capture_bank.sp, ip/keeprail.sp and bench/keeprail_dut.inc."""
 import argparse
 import math
 import pathlib
@@ -140,6 +140,16 @@ def top(taps):
     )
 
 
+def dut(taps):
+    therm = " ".join(f"therm{i}" for i in range(len(taps)))
+    names = " ".join(f"v(therm{i})" for i in range(len(taps)))
+    return (STAMP + "* keeprail instance and thermometer probes for the testbenches\n"
+            + f"* {len(taps)} taps at stages " + " ".join(map(str, taps)) + "\n"
+            + f"xdut start rst_n done rbit\n+ {therm}\n"
+            + "+ vdd_start vdd_eg vdd_line vdd_stop vdd_cap 0 keeprail\n"
+            + f".save {names}\n")
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--print", action="store_true", help="print the tap plan only")
@@ -153,7 +163,9 @@ def main():
     (HERE / "delay_line.sp").write_text(delay_line(taps))
     (HERE / "capture_bank.sp").write_text(capture_bank(taps))
     (HERE / "keeprail.sp").write_text(top(taps))
-    print(f"wrote delay_line.sp, capture_bank.sp and keeprail.sp: {STAGES} stages, {len(taps)} taps")
+    (HERE.parent / "bench" / "keeprail_dut.inc").write_text(dut(taps))
+    print(f"wrote delay_line.sp, capture_bank.sp, keeprail.sp and bench/keeprail_dut.inc: "
+          f"{STAGES} stages, {len(taps)} taps")
 
 
 if __name__ == "__main__":

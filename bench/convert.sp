@@ -1,0 +1,69 @@
+* keeprail convert testbench
+.include ../ip/keeprail.sp
+.include keeprail_dut.inc
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* rail set by the node between conversions
+* A priming conversion at 0.6 V, then one each at 0.6, 0.8, 0.9 and 1.2 V.
+* The rail moves only after done has fallen, and settles through the
+* source impedance long before the next start.
+brail rail 0 v=(v(k0) + 2*v(k1) + 4*v(k2) < 1.5 ? 0.6 : v(k0) + 2*v(k1) + 4*v(k2) < 2.5 ? 0.8 : v(k0) + 2*v(k1) + 4*v(k2) < 3.5 ? 0.9 : 1.2) * (time < 10n ? 0 : time < 110n ? (time - 10n) / 100n : 1)
+rsrc rail vdd 10
+cdec vdd 0 100p
+vmstart vdd vdd_start 0
+vmeg vdd vdd_eg 0
+vmline vdd vdd_line 0
+vmstop vdd vdd_stop 0
+vmcap vdd vdd_cap 0
+
+* reset held low through the ramp
+brst rst_src 0 v=v(vdd) * (time < 150n ? 0 : 1)
+xbrst rst_n rst_src vdd 0 sg13g2_buf_1
+
+* node model, 50 MHz
+vclk clk_src 0 pulse(0 1 5n 0.2n 0.2n 9.8n 20n)
+vrun run_src 0 pwl(0 0 180n 0 180.2n 1)
+aadc [clk_src run_src] [clk_d run_d] bridge_in
+bdone done_level 0 v=v(done) / max(v(vdd), 0.1)
+aadcd [done_level] [done_d] bridge_in
+.model bridge_in adc_bridge(in_low=0.45 in_high=0.55)
+async done_d clk_d NULL NULL sdone sdone_n node_ff
+.model node_ff d_dff(clk_delay=100p set_delay=100p reset_delay=100p rise_delay=100p fall_delay=100p)
+
+* count finished conversions on done falling
+aq0 q0_n sdone_n NULL run_n q0 q0_n node_ff
+aq1 q1_next sdone_n NULL run_n q1 q1_n node_ff
+aq2 q2_next sdone_n NULL run_n q2 q2_n node_ff
+ax1 [q0 q1] q1_next node_xor
+aa1 [q0 q1] carry node_and
+ax2 [carry q2] q2_next node_xor
+ar run_d run_n node_inv
+* five conversions: stop once the count reaches 5 (q2 and q0)
+ana [q0 q2] more node_nand
+ast [run_d more sdone_n] start_d node_and
+* register start, so the count has settled before it is read
+astq start_d clk_d NULL run_n start_q start_qn node_ff
+afin [q0 q2 sdone_n] fin_d node_and
+.model node_xor d_xor(rise_delay=100p fall_delay=100p)
+.model node_inv d_inverter(rise_delay=100p fall_delay=100p)
+.model node_nand d_nand(rise_delay=100p fall_delay=100p)
+.model node_and d_and(rise_delay=100p fall_delay=100p)
+adac [start_q q0 q1 q2 fin_d] [start_unit k0 k1 k2 fin] bridge_out
+.model bridge_out dac_bridge(out_low=0 out_high=1 t_rise=0.5n t_fall=0.5n)
+rk0 k0 0 1meg
+rk1 k1 0 1meg
+rk2 k2 0 1meg
+rfin fin 0 1meg
+bstart start_src 0 v=v(vdd) * v(start_unit)
+xbstart start start_src vdd 0 sg13g2_buf_1
+
+.save v(vdd) v(start) v(done) v(rbit) v(rst_n) v(fin)
+.save i(vmstart) i(vmeg) i(vmline) i(vmstop) i(vmcap)
+.control
+set num_threads=1
+set filetype=ascii
+stop when v(fin) > 0.5
+tran 1n 8u
+write convert.raw
+.endc
+.end

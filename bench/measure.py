@@ -1,0 +1,247 @@
+"""keeprail measurements"""
+import math
+import re
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A measurement that cannot be made; the bench must fail."""
+
+
+# raw files
+
+def read_raw(path):
+    """Read an ngspice ASCII raw file into {name: array}, names lower case."""
+    try:
+        text = open(path).read()
+    except OSError as err:
+        raise MeasureError(f"cannot read {path}: {err}") from None
+    match = re.search(r"^No\. Variables:\s*(\d+)\s*$", text, re.M)
+    points = re.search(r"^No\. Points:\s*(\d+)\s*$", text, re.M)
+    head = text.find("Variables:\n")
+    body = text.find("Values:\n")
+    if not match or not points or head < 0 or body < 0:
+        raise MeasureError(f"{path} is not an ASCII raw file")
+    count, length = int(match.group(1)), int(points.group(1))
+    names = []
+    for line in text[head + len("Variables:\n"):body].splitlines():
+        fields = line.split()
+        if len(fields) < 3:
+            raise MeasureError(f"{path}: bad variable line {line!r}")
+        names.append(fields[1].lower())
+    if len(names) != count:
+        raise MeasureError(f"{path}: {len(names)} variables listed, {count} declared")
+    tokens = text[body + len("Values:\n"):].split()
+    if len(tokens) != length * (count + 1):
+        raise MeasureError(f"{path}: {len(tokens)} values, expected {length * (count + 1)}")
+    try:
+        table = np.array(tokens, dtype=float).reshape(length, count + 1)
+    except ValueError:
+        raise MeasureError(f"{path}: unparsed value") from None
+    return {name: table[:, i + 1] for i, name in enumerate(names)}
+
+
+def signal(waves, name):
+    key = name.lower()
+    if key not in waves:
+        raise MeasureError(f"signal {name} missing from the simulation output")
+    return waves[key]
+
+
+def therm_bits(waves):
+    """Thermometer outputs in tap order, as a 2-D array (time, tap)."""
+    taps = sorted((int(m.group(1)), name) for name in waves
+                  if (m := re.fullmatch(r"v\(therm(\d+)\)", name)))
+    if not taps:
+        raise MeasureError("no therm outputs in the simulation output")
+    if [i for i, _ in taps] != list(range(len(taps))):
+        raise MeasureError("therm outputs are not numbered 0 to K-1")
+    return np.column_stack([waves[name] for _, name in taps])
+
+
+# edges
+
+def crossings(time, wave, level, rising):
+    """Times where wave crosses level in one direction, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.shape != wave.shape or time.size < 2:
+        raise MeasureError("waveform too short or mismatched")
+    above = wave >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = wave[index], wave[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+
+
+def value_at(time, wave, when):
+    return float(np.interp(when, time, wave))
+
+
+# thermometer code
+
+def code_of(bits):
+    """Number of taps set."""
+    return int(np.count_nonzero(bits))
+
+
+def bubbles(bits):
+    """Number of places where a cleared tap sits below a set one."""
+    bits = np.asarray(bits, dtype=bool)
+    return int(np.count_nonzero(~bits[:-1] & bits[1:]))
+
+
+def free_taps(bits):
+    """Taps below the edge (set) and above it (clear), counted as runs from each end."""
+    bits = np.asarray(bits, dtype=bool)
+    low = int(np.argmin(bits)) if not bits.all() else bits.size
+    high = int(np.argmax(bits[::-1])) if bits.any() else bits.size
+    return low, high
+
+
+def sample_bits(time, bank, when, level):
+    row = np.array([value_at(time, bank[:, i], when) for i in range(bank.shape[1])])
+    return row > level
+
+
+# conversions
+
+def conversions(time, start, done, level, after=-math.inf):
+    """Start rise, done rise and done fall of each conversion, in order.
+
+    A conversion is a start rise after `after`; its done rise is the first one after it,
+    and its done fall the first after that, both before the next start.
+    Missing edges are None.
+    """
+    starts = crossings(time, start, level, True)
+    starts = starts[starts > after]
+    rises = crossings(time, done, level, True)
+    falls = crossings(time, done, level, False)
+    found = []
+    for n, t_start in enumerate(starts):
+        t_next = starts[n + 1] if n + 1 < len(starts) else math.inf
+        later = rises[(rises > t_start) & (rises < t_next)]
+        t_rise = float(later[0]) if later.size else None
+        t_fall = None
+        if t_rise is not None:
+            after = falls[(falls > t_rise) & (falls < t_next)]
+            t_fall = float(after[0]) if after.size else None
+        found.append({"start": float(t_start), "done_rise": t_rise, "done_fall": t_fall})
+    return found
+
+
+def reset_release(waves, level):
+    """Time at which rst_n last rose; edges before it belong to the power-up."""
+    rises = crossings(signal(waves, "time"), signal(waves, "v(rst_n)"), level, True)
+    if rises.size == 0:
+        raise MeasureError("rst_n never rose")
+    return float(rises[-1])
+
+
+def func_errors(waves, vdd, expected=3, read_back=(1, 0, 1), least_free=4):
+    """Errors of the power-up and three-conversion test, with the codes read."""
+    time = signal(waves, "time")
+    level = vdd / 2
+    bank = therm_bits(waves)
+    start, done, rbit = signal(waves, "v(start)"), signal(waves, "v(done)"), signal(waves, "v(rbit)")
+    found = conversions(time, start, done, level, after=reset_release(waves, level))
+    errors = []
+    codes = []
+    if len(found) != expected:
+        errors.append(f"{len(found)} conversions started, {expected} expected")
+    for n, conv in enumerate(found[:expected]):
+        tag = f"conversion {n + 1}"
+        if conv["done_rise"] is None:
+            errors.append(f"{tag}: done never rose")
+            codes.append(None)
+            continue
+        if conv["done_fall"] is None:
+            errors.append(f"{tag}: done never fell")
+        hold_end = conv["done_fall"] if conv["done_fall"] is not None else float(time[-1])
+        when = 0.5 * (conv["done_rise"] + hold_end)
+        bits = sample_bits(time, bank, when, level)
+        codes.append(code_of(bits))
+        if bubbles(bits) > 1:
+            errors.append(f"{tag}: {bubbles(bits)} bubbles")
+        low, high = free_taps(bits)
+        if low < least_free:
+            errors.append(f"{tag}: {low} free taps at the bottom")
+        if high < least_free:
+            errors.append(f"{tag}: {high} free taps at the top")
+        bit = value_at(time, rbit, when) > level
+        if n < len(read_back) and int(bit) != read_back[n]:
+            errors.append(f"{tag}: read back {int(bit)}, expected {read_back[n]}")
+    known = [c for c in codes if c is not None]
+    if len(known) >= 2 and codes[0] is not None:
+        if any(abs(codes[0] - c) > 1 for c in known[1:]):
+            errors.append(f"first code {codes[0]} more than 1 from the later ones {known[1:]}")
+    return errors, codes, found
+
+
+# conversion bench
+
+def order_margin(codes_by_rail):
+    """Least code gap between neighbouring rails; codes fall as the rail rises."""
+    rails = sorted(codes_by_rail)
+    if len(rails) < 2:
+        raise MeasureError("order margin needs at least two rails")
+    return min(codes_by_rail[lo] - codes_by_rail[hi] for lo, hi in zip(rails, rails[1:]))
+
+
+def mean_step_mv(code_low, code_high, rail_low=0.6, rail_high=0.9):
+    """Mean rail step per code between two rails, in mV."""
+    span = code_low - code_high
+    if span <= 0:
+        return math.inf
+    return (rail_high - rail_low) * 1e3 / span
+
+
+def charge(time, current, t0, t1):
+    """Charge drawn between t0 and t1, in coulombs (trapezoids on the simulation's own points)."""
+    if not t0 < t1:
+        raise MeasureError("charge window is empty")
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if t0 < time[0] or t1 > time[-1]:
+        raise MeasureError("charge window lies outside the simulation")
+    inside = (time > t0) & (time < t1)
+    t = np.concatenate(([t0], time[inside], [t1]))
+    i = np.concatenate(([np.interp(t0, time, current)], current[inside], [np.interp(t1, time, current)]))
+    return float(np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)))
+
+
+def mean_current(time, current, t0, t1):
+    return charge(time, current, t0, t1) / (t1 - t0)
+
+
+# mismatch decode
+
+def decode_rail(count, table_rails, table_counts, at=0.6):
+    """Rail read from a fractional count through one corner's table.
+
+    The decode is linear in ln N about the table's point at `at`, with the
+    table's own slope there, so a sample is read on its own corner's curve.
+    A count beyond the table's range cannot be decoded.
+    """
+    rails = np.asarray(table_rails, dtype=float)
+    counts = np.asarray(table_counts, dtype=float)
+    if rails.size < 3 or rails.shape != counts.shape:
+        raise MeasureError("transfer table needs at least three rails")
+    if not np.all(np.diff(rails) > 0):
+        raise MeasureError("transfer table rails are not increasing")
+    if not np.all(counts > 0):
+        raise MeasureError("transfer table holds a count that is not positive")
+    if not (counts.min() <= count <= counts.max()):
+        raise MeasureError(f"count {count:.4g} lies outside the table ({counts.min():.4g} to {counts.max():.4g})")
+    if not rails[0] <= at <= rails[-1]:
+        raise MeasureError(f"{at} V lies outside the table")
+    log_counts = np.log(counts)
+    slope = float(np.interp(at, rails, np.gradient(log_counts, rails)))
+    if slope >= 0:
+        raise MeasureError("transfer table count does not fall with the rail at the decode point")
+    nominal = float(np.interp(at, rails, log_counts))
+    return at + (math.log(count) - nominal) / slope

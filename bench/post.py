@@ -1,0 +1,158 @@
+#!/usr/bin/env python3
+"""keeprail testbench figures"""
+import argparse
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
+
+import measure  # noqa: E402
+
+BLOCKS = ("start", "eg", "line", "stop", "cap")
+RAILS = (0.6, 0.8, 0.9, 1.2)
+
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise measure.MeasureError("SIGNOFF_DIR is not set")
+    return pathlib.Path(folder)
+
+
+def rail_of(waves):
+    return float(measure.signal(waves, "v(vdd)")[-1])
+
+
+# func
+
+def func(folder):
+    waves = measure.read_raw(folder / "func.raw")
+    vdd = float(os.environ.get("SIGNOFF_VDD") or rail_of(waves))
+    errors, codes, found = measure.func_errors(waves, vdd)
+    for n, code in enumerate(codes):
+        print(f"code_{n + 1} = {code if code is not None else 'none'}")
+    for n, conv in enumerate(found):
+        if conv["done_rise"] is not None:
+            print(f"t_conv_{n + 1}_ns = {(conv['done_rise'] - conv['start']) * 1e9:.4g}")
+    for line in errors:
+        print(f"error: {line}")
+    print(f"errors = {len(errors)}")
+
+
+# convert
+
+def convert(folder):
+    waves = measure.read_raw(folder / "convert.raw")
+    time = measure.signal(waves, "time")
+    vdd = measure.signal(waves, "v(vdd)")
+    start, done = measure.signal(waves, "v(start)"), measure.signal(waves, "v(done)")
+    bank = measure.therm_bits(waves)
+
+    # normalise each edge to the rail at that moment
+    level = 0.5 * vdd
+    released = measure.reset_release({"time": time, "v(rst_n)": measure.signal(waves, "v(rst_n)") - level}, 0.0)
+    found = measure.conversions(time, start - level, done - level, 0.0, after=released)
+    if len(found) != len(RAILS) + 1:
+        raise measure.MeasureError(f"{len(found)} conversions, expected {len(RAILS) + 1}")
+    codes = {}
+    times = {}
+    for rail, conv in zip(RAILS, found[1:]):
+        if conv["done_rise"] is None or conv["done_fall"] is None:
+            raise measure.MeasureError(f"conversion at {rail} V did not finish")
+        when = 0.5 * (conv["done_rise"] + conv["done_fall"])
+        here = measure.value_at(time, vdd, when)
+        if abs(here - rail) > 0.02:
+            raise measure.MeasureError(f"rail reads {here:.3f} V during the {rail} V conversion")
+        codes[rail] = measure.code_of(measure.sample_bits(time, bank, when, here / 2))
+        times[rail] = conv["done_rise"] - conv["start"]
+        print(f"code_{str(rail).replace('.', 'v')} = {codes[rail]}")
+    print(f"order_margin = {measure.order_margin(codes)}")
+    print(f"mean_step_mv = {measure.mean_step_mv(codes[0.6], codes[0.9]):.4g}")
+    print(f"t_conv_0v6_ns = {times[0.6] * 1e9:.4g}")
+    print(f"t_conv_1v2_ns = {times[1.2] * 1e9:.4g}")
+
+    # one whole start cycle at 1.2 V, to the next start or the end
+    last = found[-1]
+    t0 = last["start"] - 1e-9
+    t1 = min(last["done_fall"] + 20e-9, float(time[-1]))
+    total = 0.0
+    energy = 0.0
+    for block in BLOCKS:
+        current = measure.signal(waves, f"i(vm{block})")
+        q = measure.charge(time, current, t0, t1)
+        total += q
+        energy += measure.charge(time, current * vdd, t0, t1)
+        print(f"charge_{block}_1v2_pc = {q * 1e12:.4g}")
+    print(f"charge_total_1v2_pc = {total * 1e12:.4g}")
+    print(f"energy_1v2_pj = {energy * 1e12:.4g}")
+
+
+# idle
+
+def idle(folder):
+    waves = measure.read_raw(folder / "idle.raw")
+    time = measure.signal(waves, "time")
+    done = measure.signal(waves, "v(done)")
+    vdd = rail_of(waves)
+    falls = measure.crossings(time, done, vdd / 2, False)
+    if falls.size != 1:
+        raise measure.MeasureError(f"done fell {falls.size} times, expected once")
+    t1 = float(time[-1])
+    t0 = t1 - 200e-9
+    if t0 < falls[0] + 100e-9:
+        raise measure.MeasureError("idle window starts less than 100 ns after done fell")
+    total = 0.0
+    for block in BLOCKS:
+        current = measure.mean_current(time, measure.signal(waves, f"i(vm{block})"), t0, t1)
+        total += current
+        print(f"i_{block}_ua = {current * 1e6:.4g}")
+    print(f"i_idle_ua = {total * 1e6:.4g}")
+
+
+# mismatch
+
+def mismatch(folder):
+    import sweeps
+
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise measure.MeasureError("SIGNOFF_CORNER is not set")
+    values = {}
+    for line in (folder / "run.log").read_text().splitlines():
+        fields = line.replace("=", " = ").split()
+        if len(fields) >= 3 and fields[1] == "=" and fields[0] in ("t_eg", "t_ten"):
+            try:
+                values[fields[0]] = float(fields[2])
+            except ValueError:
+                raise measure.MeasureError(f"{fields[0]} failed in run.log") from None
+    if set(values) != {"t_eg", "t_ten"}:
+        raise measure.MeasureError("t_eg or t_ten missing from run.log")
+    t_stage = values["t_ten"] / 10
+    count = values["t_eg"] / t_stage
+    print(f"t_stage_ps = {t_stage * 1e12:.5g}")
+    try:
+        curve = sweeps.read_transfer()[corner]
+    except sweeps.TableError as err:
+        raise measure.MeasureError(str(err)) from None
+    except KeyError:
+        raise measure.MeasureError(f"corner {corner} missing from the transfer table") from None
+    rail = measure.decode_rail(count, curve.vdd, curve.count)
+    print(f"count = {count:.5g}")
+    print(f"rail_read_mv = {rail * 1e3:.5g}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=("func", "convert", "idle", "mismatch"))
+    args = parser.parse_args()
+    try:
+        globals()[args.bench](run_dir())
+    except measure.MeasureError as err:
+        print(f"{args.bench}: {err}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

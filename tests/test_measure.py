@@ -1,0 +1,222 @@
+"""keeprail measurement tests"""
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+# raw files
+
+def test_raw_reads_known_values():
+    waves = measure.read_raw(CASES / "two_signals.raw")
+    assert list(waves["time"]) == [0.0, 1e-9, 2e-9, 3e-9]
+    assert waves["v(done)"][1] == pytest.approx(0.4)
+    assert waves["i(vmeg)"][3] == pytest.approx(1e-3)
+
+
+@pytest.mark.parametrize("name", ["missing.raw", "truncated.raw", "garbled.raw"])
+def test_raw_rejects_bad_input(name):
+    with pytest.raises(MeasureError):
+        measure.read_raw(CASES / name)
+
+
+def test_missing_signal_fails():
+    with pytest.raises(MeasureError):
+        measure.signal({"time": np.zeros(2)}, "v(done)")
+
+
+def test_therm_bits_need_every_tap():
+    waves = {"v(therm0)": np.zeros(3), "v(therm2)": np.ones(3)}
+    with pytest.raises(MeasureError):
+        measure.therm_bits(waves)
+
+
+# edges
+
+def test_crossings_direction_and_time():
+    time = np.linspace(0, 4e-9, 401)
+    wave = np.where(time < 2e-9, time / 2e-9, 2 - time / 2e-9)
+    rise = measure.crossings(time, wave, 0.5, True)
+    fall = measure.crossings(time, wave, 0.5, False)
+    assert rise == pytest.approx([1e-9], abs=1e-13)
+    assert fall == pytest.approx([3e-9], abs=1e-13)
+
+
+# thermometer code
+
+@pytest.mark.parametrize("bits, count", [
+    ("111000", 0), ("110100", 1), ("101010", 2), ("000000", 0), ("011111", 1),
+])
+def test_bubbles(bits, count):
+    assert measure.bubbles([c == "1" for c in bits]) == count
+
+
+@pytest.mark.parametrize("bits, low, high", [
+    ("1111000000", 4, 6), ("1110000000", 3, 7), ("1111111000", 7, 3),
+    ("1111111111", 10, 0), ("0000000000", 0, 10),
+])
+def test_free_taps(bits, low, high):
+    assert measure.free_taps([c == "1" for c in bits]) == (low, high)
+
+
+# power-up and conversion test
+
+def synthetic_func(codes=(20, 20, 20), read_back=(1, 0, 1), taps=40, drop_done=None, extra=None):
+    """Three conversions of 100 ns each on a 0.8 V rail, 0.1 ns steps."""
+    vdd = 0.8
+    time = np.arange(0, 400e-9, 0.1e-9)
+    start = np.zeros_like(time)
+    done = np.zeros_like(time)
+    rbit = np.zeros_like(time)
+    bank = np.zeros((time.size, taps))
+    for n, code in enumerate(codes):
+        t0 = 20e-9 + n * 120e-9
+        start[(time >= t0) & (time < t0 + 40e-9)] = vdd
+        if n != drop_done:
+            high = (time >= t0 + 10e-9) & (time < t0 + 80e-9)
+            done[high] = vdd
+            rbit[time >= t0 + 10e-9] = vdd * read_back[n]
+            bank[np.ix_(high, range(code))] = vdd
+            if extra and n in extra:
+                for tap in extra[n]:
+                    bank[high, tap] = vdd - bank[high, tap]
+    rst_n = np.where(time > 10e-9, vdd, 0.0)
+    waves = {"time": time, "v(start)": start, "v(done)": done, "v(rbit)": rbit, "v(rst_n)": rst_n}
+    for i in range(taps):
+        waves[f"v(therm{i})"] = bank[:, i]
+    return waves, vdd
+
+
+def test_func_clean_run_has_no_error():
+    waves, vdd = synthetic_func()
+    errors, codes, _ = measure.func_errors(waves, vdd)
+    assert errors == []
+    assert codes == [20, 20, 20]
+
+
+def test_func_ignores_power_up_glitch():
+    waves, vdd = synthetic_func()
+    waves["v(start)"][(waves["time"] > 2e-9) & (waves["time"] < 4e-9)] = vdd
+    assert measure.func_errors(waves, vdd)[0] == []
+
+
+def test_func_needs_reset_release():
+    waves, vdd = synthetic_func()
+    waves["v(rst_n)"][:] = 0.0
+    with pytest.raises(MeasureError):
+        measure.func_errors(waves, vdd)
+
+
+def test_func_catches_read_back():
+    waves, vdd = synthetic_func(read_back=(1, 1, 1))
+    errors, _, _ = measure.func_errors(waves, vdd)
+    assert len(errors) == 1 and "read back" in errors[0]
+
+
+def test_func_catches_missing_done():
+    waves, vdd = synthetic_func(drop_done=1)
+    errors, _, _ = measure.func_errors(waves, vdd)
+    assert any("never rose" in e for e in errors)
+
+
+def test_func_allows_one_bubble_not_two():
+    waves, vdd = synthetic_func(extra={1: [18]})
+    assert measure.func_errors(waves, vdd)[0] == []
+    waves, vdd = synthetic_func(extra={1: [16, 18]})
+    errors, _, _ = measure.func_errors(waves, vdd)
+    assert any("bubbles" in e for e in errors)
+
+
+def test_func_free_taps_at_both_ends():
+    waves, vdd = synthetic_func(codes=(3, 3, 3))
+    assert sum("bottom" in e for e in measure.func_errors(waves, vdd)[0]) == 3
+    waves, vdd = synthetic_func(codes=(37, 37, 37))
+    assert sum("top" in e for e in measure.func_errors(waves, vdd)[0]) == 3
+    waves, vdd = synthetic_func(codes=(36, 36, 36))
+    assert measure.func_errors(waves, vdd)[0] == []
+
+
+def test_func_first_code_off_by_two():
+    waves, vdd = synthetic_func(codes=(22, 20, 20))
+    errors, _, _ = measure.func_errors(waves, vdd)
+    assert len(errors) == 1 and "first code" in errors[0]
+    waves, vdd = synthetic_func(codes=(21, 20, 20))
+    assert measure.func_errors(waves, vdd)[0] == []
+
+
+# conversion figures
+
+def test_order_margin_takes_least_gap_in_rail_order():
+    codes = {0.9: 25, 0.6: 40, 1.2: 15, 0.8: 30}
+    assert measure.order_margin(codes) == 5
+    codes = {0.6: 40, 0.8: 30, 0.9: 29, 1.2: 15}
+    assert measure.order_margin(codes) == 1
+
+
+def test_order_margin_sign_when_swapped():
+    assert measure.order_margin({0.6: 30, 0.8: 40, 0.9: 45, 1.2: 50}) == -10
+
+
+def test_mean_step():
+    assert measure.mean_step_mv(40, 25) == pytest.approx(20.0)
+    assert measure.mean_step_mv(40, 10) == pytest.approx(10.0)
+    assert measure.mean_step_mv(25, 40) == math.inf
+
+
+def test_charge_of_known_current():
+    time = np.linspace(0, 10e-9, 11)
+    current = np.full_like(time, 1e-3)
+    assert measure.charge(time, current, 2e-9, 3e-9) == pytest.approx(1e-12)
+    ramp = time / 10e-9 * 2e-3
+    assert measure.charge(time, ramp, 0, 10e-9) == pytest.approx(10e-12)
+    assert measure.mean_current(time, ramp, 0, 10e-9) == pytest.approx(1e-3)
+
+
+def test_charge_window_checks():
+    time = np.linspace(0, 10e-9, 11)
+    current = np.ones_like(time)
+    with pytest.raises(MeasureError):
+        measure.charge(time, current, 5e-9, 5e-9)
+    with pytest.raises(MeasureError):
+        measure.charge(time, current, 5e-9, 20e-9)
+
+
+# mismatch decode
+
+def table(slope=-3.0, nominal=100.0):
+    rails = np.round(np.arange(0.45, 0.8001, 0.05), 3)
+    return rails, nominal * np.exp(slope * (rails - 0.6))
+
+
+def test_decode_known_slope():
+    rails, counts = table()
+    assert measure.decode_rail(100.0, rails, counts) == pytest.approx(0.6)
+    assert measure.decode_rail(100.0 * math.exp(-0.03), rails, counts) == pytest.approx(0.61, abs=1e-4)
+    rails, counts = table(slope=-6.0)
+    assert measure.decode_rail(100.0 * math.exp(-0.03), rails, counts) == pytest.approx(0.605, abs=1e-4)
+
+
+def test_decode_on_its_own_corner():
+    rails, counts = table(nominal=200.0)
+    assert measure.decode_rail(200.0, rails, counts) == pytest.approx(0.6)
+
+
+def test_decode_rejects_out_of_range_and_wrong_sign():
+    rails, counts = table()
+    with pytest.raises(MeasureError):
+        measure.decode_rail(counts.max() * 1.01, rails, counts)
+    with pytest.raises(MeasureError):
+        measure.decode_rail(counts.min() * 0.99, rails, counts)
+    rails, counts = table(slope=3.0)
+    with pytest.raises(MeasureError):
+        measure.decode_rail(100.0, rails, counts)

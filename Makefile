@@ -4,7 +4,7 @@ JOBS ?= 3
 PYTHON ?= python3
 SKIP_RAILS ?=
 
-.PHONY: sweeps table table-commit test
+.PHONY: setup generate demo sweeps table table-commit test
 
 # corner, temperature and rail sweeps, outside CI
 sweeps:
@@ -21,5 +21,17 @@ build/model/transfer.csv:
 table-commit: build/model/transfer.csv
 	$(PYTHON) model/sweeps.py commit
 
-test:
+# python packages
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+# tap-plan netlists
+generate:
+	$(PYTHON) ip/gen_taps.py
+
+# whole circuit converting at 0.6, 0.8, 0.9 and 1.2 V, typical corner
+demo: setup
+	signoff sim signoff/keeprail.toml convert --corner tt
+
+test: setup
 	$(PYTHON) -m pytest -q tests

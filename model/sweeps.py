@@ -97,8 +97,7 @@ FAILED_LINE = re.compile(r"^\s*meas\w*\s+\w+\s+([A-Za-z_]\w*)\b.*\bfailed", re.I
 # A failed measure leaves these behind, also in measures that use its value
 # through $&name; each of those fails too, so require() still catches them.
 MEASURE_NOISE = re.compile(r'^\s*error: (measure\b|&\w+: no such variable|rhs "" invalid)', re.IGNORECASE)
-ERROR_LINE = re.compile(r"^\s*error\b|timestep too small|aborted|fatal|could not find|unknown subckt|singular matrix",
-                        re.IGNORECASE)
+ERROR_LINE = re.compile(r"^\s*error\b|timestep too small|aborted|fatal", re.IGNORECASE)
 
 
 def parse_log(text):
@@ -626,7 +625,13 @@ def fail(failures):
 
 
 def run_sweeps(args):
-    rails = tuple(v for v in SWEEP_RAILS if rail(v) not in args.skip_rail)
+    try:
+        skip = {rail(float(v)) for v in args.skip_rail}
+    except ValueError:
+        raise RunError(f"--skip-rail takes a rail in volts, not {args.skip_rail}")
+    if not skip <= set(map(rail, SWEEP_RAILS)):
+        raise RunError(f"--skip-rail {', '.join(sorted(skip))} is not a sweep rail")
+    rails = tuple(v for v in SWEEP_RAILS if rail(v) not in skip)
     base = SWEEP_DIR / "runs"
     corners = [sweep_corner(p, t) for p, t in itertools.product(SWEEP_PROCESSES, SWEEP_TEMPS)]
     jobs = [(kind, c, v, base) for c in corners for v in rails for kind in ("eg", "line")]

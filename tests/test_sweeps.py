@@ -73,6 +73,11 @@ def test_simulator_error_is_reported():
     assert not any(e.startswith("Warning") for e in errors)
 
 
+def test_recovered_operating_point_is_not_an_error():
+    values, failed, errors = sweeps.parse_log(log("op_gmin_warning.err"))
+    assert values == {} and not failed and not errors
+
+
 def test_empty_log_has_no_measures():
     values, failed, errors = sweeps.parse_log("")
     assert values == {} and not failed and not errors

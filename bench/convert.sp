@@ -16,18 +16,19 @@ vmline vdd vdd_line 0
 vmstop vdd vdd_stop 0
 vmcap vdd vdd_cap 0
 
-* reset held low through the ramp
-brst rst_src 0 v=v(vdd) * (time < 150n ? 0 : 1)
+* reset held low through the ramp and 600 ns after it
+brst rst_src 0 v=v(vdd) * (time < 710n ? 0 : 1)
 xbrst rst_n rst_src vdd 0 sg13g2_buf_1
 
-* node model, 50 MHz
-vclk clk_src 0 pulse(0 1 5n 0.2n 0.2n 9.8n 20n)
-vrun run_src 0 pwl(0 0 180n 0 180.2n 1)
-aadc [clk_src run_src] [clk_d run_d] bridge_in
+* node model, one node clock (20 ns) of delay as in func
+vrun run_src 0 pwl(0 0 740n 0 740.2n 1)
+aadc [run_src] [run_d] bridge_in
 bdone done_level 0 v=v(done) / max(v(vdd), 0.1)
 aadcd [done_level] [done_d] bridge_in
 .model bridge_in adc_bridge(in_low=0.45 in_high=0.55)
-async done_d clk_d NULL NULL sdone sdone_n node_ff
+adel done_d sdone node_clock
+asi sdone sdone_n node_inv
+.model node_clock d_buffer(rise_delay=20n fall_delay=20n)
 .model node_ff d_dff(clk_delay=100p set_delay=100p reset_delay=100p rise_delay=100p fall_delay=100p)
 
 * count finished conversions on done falling
@@ -40,9 +41,10 @@ ax2 [carry q2] q2_next node_xor
 ar run_d run_n node_inv
 * five conversions: stop once the count reaches 5 (q2 and q0)
 ana [q0 q2] more node_nand
-ast [run_d more sdone_n] start_d node_and
-* register start, so the count has settled before it is read
-astq start_d clk_d NULL run_n start_q start_qn node_ff
+* start one more node clock later, so the count has settled before it is read
+adel2 sdone sdone_late node_clock
+asi2 sdone_late sdone_late_n node_inv
+ast [run_d more sdone_late_n] start_q node_and
 afin [q0 q2 sdone_n] fin_d node_and
 .model node_xor d_xor(rise_delay=100p fall_delay=100p)
 .model node_inv d_inverter(rise_delay=100p fall_delay=100p)
@@ -63,7 +65,7 @@ xbstart start start_src vdd 0 sg13g2_buf_1
 set num_threads=1
 set filetype=ascii
 stop when v(fin) > 0.5
-tran 1n 8u
+tran 1n 9u
 write convert.raw
 .endc
 .end

@@ -13,21 +13,25 @@ vmline vdd vdd_line 0
 vmstop vdd vdd_stop 0
 vmcap vdd vdd_cap 0
 
-* reset held low through the ramp
-vrst rst_src 0 pwl(0 0 150n 0 150.2n {vdd})
+* reset held low through the ramp and 600 ns after it
+* Power-up leaves pulses in the line; one traversal at ss_cold, 0.6 V
+* (about 480 ns) flushes them before the first start.
+vrst rst_src 0 pwl(0 0 710n 0 710.2n {vdd})
 xbrst rst_n rst_src vdd 0 sg13g2_buf_1
 
-* node model, 50 MHz
-* start follows the node's own copy of done one clock late: it falls one
-* clock after done rises and rises one clock after done falls, for three
-* conversions in all
-vclk clk_src 0 pulse(0 1 5n 0.2n 0.2n 9.8n 20n)
-vrun run_src 0 pwl(0 0 180n 0 180.2n 1)
-aadc [clk_src run_src] [clk_d run_d] bridge_in
+* node model
+* start follows done one node clock (20 ns) late: it falls 20 ns after done
+* rises and rises 20 ns after done falls, for three conversions in all. A
+* delay stands in for the 50 MHz clock, which would put a breakpoint in the
+* transient every 10 ns.
+vrun run_src 0 pwl(0 0 740n 0 740.2n 1)
+aadc [run_src] [run_d] bridge_in
 aadcd [done] [done_d] bridge_done
 .model bridge_in adc_bridge(in_low=0.45 in_high=0.55)
 .model bridge_done adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd})
-async done_d clk_d NULL NULL sdone sdone_n node_ff
+adel done_d sdone node_clock
+asi sdone sdone_n node_inv
+.model node_clock d_buffer(rise_delay=20n fall_delay=20n)
 .model node_ff d_dff(clk_delay=100p set_delay=100p reset_delay=100p rise_delay=100p fall_delay=100p)
 
 * count done rising edges, stop after three

@@ -11,20 +11,21 @@ cdec vdd 0 100p
 
 * event generator, reset and two conversions
 * The first writes 1, the second writes 0 and is the one measured. go
-* follows a 50 MHz copy of stop, so the run ends soon after the second stop.
+* follows stop 20 ns late, so the run ends soon after the second stop.
 vrst rst_src 0 pwl(0 0 20n 0 20.5n {vdd})
 xbrst rst_n rst_src vdd 0 sg13g2_buf_1
 xbgo go go_src vdd 0 sg13g2_buf_1
 xeg go rst_n stop rbit vdd 0 eventgen
 
 * go sequencer
-vclk clk_src 0 pulse(0 1 5n 0.2n 0.2n 9.8n 20n)
 vrun run_src 0 pwl(0 0 40n 0 40.2n 1)
-aadc [clk_src run_src] [clk_d run_d] bridge_in
+aadc [run_src] [run_d] bridge_in
 aadcs [stop] [stop_d] bridge_stop
 .model bridge_in adc_bridge(in_low=0.45 in_high=0.55)
 .model bridge_stop adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd})
-async stop_d clk_d NULL NULL sstop sstop_n seq_ff
+adel stop_d sstop seq_delay
+asi sstop sstop_n seq_inv
+.model seq_delay d_buffer(rise_delay=20n fall_delay=20n)
 aq0 q0_n sstop NULL run_n q0 q0_n seq_ff
 aq1 q1_next sstop NULL run_n q1 q1_n seq_ff
 ax [q0 q1] q1_next seq_xor

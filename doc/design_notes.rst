@@ -8,7 +8,7 @@ How the count carries the rail
 
 The count is N(V) = (t_eg + t_stop) / t_stage. The first block sweeps (a 0.6 pF bitline discharged through a 2 um access and pull-down stack, against chains of candidate line stages, at five corners and three temperatures) showed that the stack and a short-channel inverter slow down at almost the same rate as the rail falls. With a line stage of L = 0.13 um, d ln N/dV stayed between -0.5 and 0.3 per volt, far too flat to use. The sensitivity comes from the line's long channel, whose threshold lies below the stack's. It grew with L:
 
-.. list-table:: d ln N/dV over 0.6 to 0.9 V, read stack against candidate line stages (first exploration, 25 C)
+.. list-table:: d ln N/dV over 0.6 to 0.9 V, read stack alone against candidate line stages, 25 C (a one-off exploration script, not kept in the project; the sweeps below supersede it)
    :header-rows: 1
 
    * - nMOS of the line stage
@@ -70,10 +70,120 @@ Chosen sizes
      - Sets t_eg at about 70 ns at tt, 0.6 V, so the count at 0.9 V on the hot corners stays above 15.
    * - Precharge, write driver
      - 16 um each
-     - Eight times the stack, so write and restore shrink against the read.
+     - Eight times the stack, to shorten write and restore against the read. The read still takes only a third of t_eg (see the sweeps).
    * - Restore detector
      - skewed NAND, trip near 0.7 vdd, then eight gates of dwell
      - No gate trips at 0.85 vdd at 1.2 V. The dwell keeps precharge on while the bitlines reach 0.9 vdd.
+
+Block sweeps
+------------
+
+``make sweeps`` runs the event generator (two conversions, the second measured) and a 16-stage loaded line at five process corners, -40, 25 and 85 C and eight rails. The count below is t_eg over one stage's delay, without the stop tree's share.
+
+Count N = t_eg / t_stage
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Made by ``make sweeps`` on the first circuit (180 stages, 61 taps).
+
+======  =====  ======  ======  ======  ======  ======  ======  ======  ======
+corner  T (C)  0.60 V  0.70 V  0.80 V  0.90 V  1.00 V  1.10 V  1.20 V  1.32 V
+======  =====  ======  ======  ======  ======  ======  ======  ======  ======
+tt        -40    75.1    46.6    33.8    26.9    22.7    19.9    18.1    16.5
+tt         25    50.6    33.7    25.6    21.0    18.2    16.4    15.2    14.2
+tt         85    35.9    25.5    20.1    17.1    15.2    14.0    13.2    12.5
+ss        -40   114.6    62.6    41.9    31.8    26.1    22.4    19.9    17.9
+ss         25    77.7    45.4    32.0    25.1    21.1    18.5    16.8    15.5
+ss         85    53.3    33.9    25.1    20.3    17.5    15.7    14.6    13.7
+ff        -40    50.0    34.7    26.9    22.3    19.4    17.5    16.1    15.0
+ff         25    34.9    25.5    20.6    17.6    15.8    14.5    13.6    12.9
+ff         85    25.7    19.9    16.7    14.7    13.4    12.6    12.0    11.6
+sf        -40    94.5    51.1    35.3    27.6    23.0    20.1    18.2    16.6
+sf         25    59.5    36.4    26.7    21.6    18.6    16.7    15.5    14.4
+sf         85    40.5    27.3    21.1    17.7    15.7    14.4    13.5    12.9
+fs        -40    63.4    43.1    32.3    26.1    22.1    19.5    17.7    16.2
+fs         25    45.7    31.8    24.5    20.3    17.7    16.0    14.8    13.9
+fs         85    32.9    24.1    19.3    16.5    14.8    13.6    12.9    12.3
+======  =====  ======  ======  ======  ======  ======  ======  ======  ======
+
+Largest count 114.6 at ss, -40 C, 0.60 V; smallest 11.6 at ff, 85 C, 1.32 V.
+
+
+d ln N / dV, 0.60 to 0.90 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Made by ``make sweeps`` on the first circuit (180 stages, 61 taps).
+
+======  ======  ======  ======
+corner   -40 C    25 C    85 C
+======  ======  ======  ======
+tt      -3.398  -2.920  -2.455
+ss      -4.250  -3.743  -3.198
+ff      -2.677  -2.271  -1.853
+sf      -4.066  -3.353  -2.738
+fs      -2.956  -2.689  -2.286
+======  ======  ======  ======
+
+Least-squares slope of ln N over 0.60, 0.70, 0.80, 0.90 V, in 1/V.
+
+
+Bitlines at read start and read share
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Made by ``make sweeps`` on the first circuit (180 stages, 61 taps).
+
+======  =====  =========  ========  ==========  =========  ========  ==========
+corner  T (C)  high 0.60  low 0.60  share 0.60  high 1.32  low 1.32  share 1.32
+======  =====  =========  ========  ==========  =========  ========  ==========
+tt        -40      1.015     1.014       0.390      1.017     1.016       0.318
+tt         25      1.015     1.014       0.370      1.016     1.015       0.321
+tt         85      1.014     1.014       0.358      1.016     1.015       0.329
+ss        -40      1.013     1.013       0.385      1.015     1.014       0.327
+ss         25      1.013     1.013       0.379      1.015     1.014       0.327
+ss         85      1.013     1.012       0.371      1.014     1.014       0.333
+ff        -40      1.017     1.017       0.368      1.018     1.018       0.316
+ff         25      1.017     1.016       0.349      1.018     1.017       0.322
+ff         85      1.017     1.016       0.341      1.018     1.016       0.333
+sf        -40      1.015     1.015       0.424      1.017     1.016       0.322
+sf         25      1.015     1.014       0.398      1.017     1.016       0.325
+sf         85      1.015     1.014       0.378      1.016     1.015       0.332
+fs        -40      1.014     1.014       0.326      1.016     1.016       0.316
+fs         25      1.014     1.014       0.323      1.016     1.015       0.319
+fs         85      1.014     1.014       0.326      1.016     1.014       0.327
+======  =====  =========  ========  ==========  =========  ========  ==========
+
+High and low: upper and lower bitline at read start (second word line rise of
+the second conversion) over the rail at that moment. Share: (t_stop - t_read_start) / t_eg.
+
+
+Error after a one-point trim at 25 C, tt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Made by ``make sweeps`` on the first circuit (180 stages, 61 taps).
+
+=====  ======  ======  ======  ======  ======  =====
+T (C)  0.60 V  0.70 V  0.80 V  0.90 V  1.00 V  worst
+=====  ======  ======  ======  ======  ======  =====
+-40    -96.9*   -79.6  -100.9  -118.1  -139.3  139.3
+85      +84.9  +102.6  +128.4  +159.1  +194.2  194.2
+=====  ======  ======  ======  ======  ======  =====
+
+V_decoded - V in mV: N(T, V) at tt decoded through the 25 C curve ln N(V),
+linear in ln N between its rails.
+Worst |V_decoded - V| over 0.60 to 1.00 V: 194.2 mV at 85 C, 1.00 V.
+
+\* N lies outside the 25 C curve; the rail is extrapolated from its end segment.
+
+
+What the sweeps show
+~~~~~~~~~~~~~~~~~~~~
+
+The largest count, 115 at ss and -40 C, leaves 65 stages of the 180 free at 0.6 V. The smallest, 11.6 at ff and 85 C, lies above the first tap at stage 6.
+
+The least slope is 1.85 per volt at ff and 85 C, then 2.29 at fs and 85 C. At ff_hot the counts at 0.6 and 0.9 V (25.7 and 14.7) both fall in the unit-tap region, which gives about 11 codes over 300 mV, close to the 30 mV limit. A longer line stage or a larger C_BL would move the hot corners into the geometric taps.
+
+Both bitlines start the read at 1.01 to 1.02 times the rail at every corner, well above 0.9 vdd, so the dwell is long enough. They sit slightly above the rail because the precharge gate's rising edge couples into them. The read takes only 32 to 42 % of t_eg, short of the plan's 70 %. The write, restore, dwell and handshakes are all short-channel paths that slow with the rail much as the stack does (see the first table of these notes), so they carry the same slope, but they also bring in the pMOS of the precharge, which moves the count at the skewed corners. Raising the read's share means a stronger precharge and write driver against the stack, at the cost of energy; this is left for the next revision.
+
+Temperature is the largest error. A one-point trim at 25 C leaves up to 194 mV of error at 85 C and 139 mV at -40 C at tt over 0.6 to 1.0 V, far beyond the 60 mV of the specification. The count's temperature drift does not cancel between the 2 um line channel and the 0.13 um stack. The line's channel length must be chosen so that the two drifts match, which the model will have to show; until then the ``trim_error`` row is pending.
 
 Design failures
 ---------------
@@ -89,6 +199,9 @@ Simulation time
 
 Timestep too small at ff_hot
    With ``reltol=1e-3`` the idle bench stopped at ff_hot, 85 C at the first start edge (node ``xstart.start_n``). trap integration and tighter abstol did not help. ``reltol=1e-4`` with gear integration runs, at about 2.5 times the cost, and is used everywhere.
+
+Power-up pulses in the line
+   func at fs_hot, 0.6 V reported no free tap at the top in its first conversion: the last tap was set. The ramp from 0 V leaves pulses in the line, and with rst_n released 40 ns after the ramp they were still travelling when the first conversion captured. One traversal at ss_cold, 0.6 V takes about 480 ns (180 stages of 2.7 ns), so rst_n must now stay low for 600 ns after the rail is up, and the benches do so.
 
 Conversion bench saw a start during the ramp
    The kit buffer that drives start glitched while the rail ramped from 0 V, and convert counted six conversions. Edges before rst_n rises now belong to the power-up and are not counted (``bench/measure.py``, tested).

@@ -106,7 +106,7 @@ Second review of the plan
      - Reset after a stalled conversion captures a false code or stalls again
      - start held high through a reset leaves the line full; a level-driven controller then writes and captures all ones.
      - serious
-     - The start tree gates go and line_in with rst_n, so a reset empties the line even with start high, and the controller starts a normal conversion on an empty line when rst_n rises. rst_n must stay low for one line traversal (at most 1 us).
+     - The start tree gates go and line_in with rst_n, so a reset empties the line even with start high, and the controller starts a normal conversion on an empty line when rst_n rises. rst_n must stay low for at least 600 ns, one line traversal at ss_cold, 0.6 V.
      - *Not yet covered*: a mid-conversion reset in func has not been simulated.
    * - 3
      - The restore trip of 0.85 vdd cannot be reached by a logic gate

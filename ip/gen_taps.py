@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 """keeprail tap plan: writes ip/delay_line.sp, ip/capture_bank.sp, ip/keeprail.sp and bench/keeprail_dut.inc."""
 import argparse
-import math
 import pathlib
 
 HERE = pathlib.Path(__file__).resolve().parent
 
 # tap plan
+# Every stage from FIRST_TAP is tapped until the ratio first gains more than
+# one stage (stage 30), then taps follow the ratio up to the line's end.
 STAGES = 180
 FIRST_TAP = 6
 UNIT_TAPS = 25
@@ -33,14 +34,12 @@ def junction(width_um):
     return f"as={width_um * 0.34:.3f}p ad={width_um * 0.34:.3f}p ps={2 * width_um + 0.68:.2f}u pd={2 * width_um + 0.68:.2f}u"
 
 
-def nmos(name, d, g, s, w, l=0.13, note=""):
-    line = f"x{name} {d} {g} {s} vss sg13_lv_nmos w={w:.2f}u l={l:.2f}u {junction(w)}\n"
-    return (f"* {note}\n" if note else "") + line
+def nmos(name, d, g, s, w, l=0.13):
+    return f"x{name} {d} {g} {s} vss sg13_lv_nmos w={w:.2f}u l={l:.2f}u {junction(w)}\n"
 
 
-def pmos(name, d, g, s, w, l=0.13, note=""):
-    line = f"x{name} {d} {g} {s} vdd sg13_lv_pmos w={w:.2f}u l={l:.2f}u {junction(w)}\n"
-    return (f"* {note}\n" if note else "") + line
+def pmos(name, d, g, s, w, l=0.13):
+    return f"x{name} {d} {g} {s} vdd sg13_lv_pmos w={w:.2f}u l={l:.2f}u {junction(w)}\n"
 
 
 def line_stage():

@@ -18,7 +18,7 @@ The transistor blocks are hand-written ngspice netlists in `ip/`. The tap plan (
 |---|---|---|
 | vdd_start, vdd_eg, vdd_line, vdd_stop, vdd_cap | supply | The monitored rail, one pin a block so that each can be metered. Join them in the integration. |
 | vss | supply | Ground. |
-| rst_n | input | Low forces idle, writes 0 into the cell, clears rbit and holds go and line_in low, so the line empties. Hold it low while the rail ramps, and for at least 1 us after start falls when a stalled conversion is recovered. |
+| rst_n | input | Low forces idle, writes 0 into the cell, clears rbit and holds go and line_in low, so the line empties. Hold it low while the rail ramps and for at least 600 ns after the rail is up, so that the line flushes what power-up left in it. To recover a stalled conversion, hold it low for at least 600 ns; start may stay high. |
 | start | input | Rising edge starts a conversion. Raise it only while done is low, keep it high until the code has been taken, then lower it. |
 | done | output | Rises when therm is captured. Falls only after start has fallen, the event generator has returned to idle and the start edge has left the line's tail, so the next conversion always starts on an empty line. |
 | rbit | output | Value read back in the last conversion. The next write stores its inverse. |

@@ -185,6 +185,33 @@ Both bitlines start the read at 1.01 to 1.02 times the rail at every corner, wel
 
 Temperature is the largest error. A one-point trim at 25 C leaves up to 194 mV of error at 85 C and 139 mV at -40 C at tt over 0.6 to 1.0 V, far beyond the 60 mV of the specification. The count's temperature drift does not cancel between the 2 um line channel and the 0.13 um stack. The line's channel length must be chosen so that the two drifts match, which the model will have to show; until then the ``trim_error`` row is pending.
 
+Simulation time and CI
+----------------------
+
+One whole-circuit run is one ngspice process on one core, with about 1300 PSP devices, ``method=gear`` and ``reltol=1e-4``. The wall times below are from the ``.ci/run`` on a clean clone of this revision (8 cores, eight runs at a time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wall time
+   * - func at tt, 0.8 V (power-up, 600 ns of reset, three conversions)
+     - 15 min, about 5 min a conversion
+   * - func at ss_cold, 0.6 V
+     - over 60 min, cut by the bench's time limit
+   * - convert at tt (priming conversion and four rails)
+     - 22 min
+   * - convert at ss_cold
+     - over 60 min, cut by the bench's time limit
+   * - idle at ff_hot
+     - 4 min
+   * - one mismatch sample at tt, 0.6 V
+     - about 1 min
+   * - ``make table`` (80 short runs, 8 jobs)
+     - about 5 min
+
+The ss_cold runs of func and convert did not finish within an hour on one core, so ``function_corners`` and the convert rows have no figure at ss_cold and stand in ``signoff/pending``. The block sweeps and the transfer table do run at ss and -40 C (t_eg is 306 ns at 0.6 V, one traversal of the line about 480 ns), so a conversion at 0.6 V is expected near 310 ns there, but no whole-circuit run shows it yet. The benches' time limit is now 40 minutes, well above the 25 minutes of the slowest other corner, which keeps CI near 80 minutes: about 5 minutes for the table, 60 for the main run with ss_cold cut, and 17 for the planted fault's rerun of func at three rails. That is more than twice the 30-minute aim; func and convert at ss_cold cost most of it. ``reltol=1e-3`` would halve every run, but it stops with a time step too small at ff_hot (see below). Making ss_cold finish is the first job of the next revision.
+
 Design failures
 ---------------
 

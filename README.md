@@ -26,20 +26,22 @@ The transistor blocks are hand-written ngspice netlists in `ip/`. The tap plan (
 
 ## Results
 
-All figures are from the schematic (no layout yet), with the kit's PSP models in ngspice 45. A figure names the run that made it.
+All figures are from the schematic (the event generator is not drawn yet), with the kit's PSP models in ngspice 45. They come from `signoff run signoff/keeprail.toml` as run by `.ci/run` on a clean clone of this revision; `build/signoff/keeprail/spec/table.md` holds the full table of a run.
 
-| Figure | Limit | Corners | Value | Status | Run |
-|---|---|---|---|---|---|
-| Function, power-up and three conversions | 0 errors | tt at 0.6, 0.8 and 1.32 V | see the table below | | `signoff run signoff/keeprail.toml` |
-| Codes in rail order, 0.6/0.8/0.9/1.2 V | margin at least 1 code | every corner | | | same |
-| Mean step 0.6 to 0.9 V | at most 30 mV | every corner | | | same |
-| Conversion at 0.6 V | at most 1000 ns | every corner | | | same |
-| Conversion at 1.2 V | at most 20 ns | every corner | | | same |
-| Energy at 1.2 V | at most 6 pJ | tt | | | same |
-| Idle current at 1.32 V, 85 C | at most 2 uA | ff_hot | | | same |
-| Sigma before trim at 0.6 V | at most 45 mV | tt, 30 samples | | | same |
-
-`build/signoff/keeprail/spec/table.md` holds the full table of the last run.
+| Figure | Limit | Where | Value | Status |
+|---|---|---|---|---|
+| func errors (power-up, three conversions) | 0 | tt at 0.6, 0.8 and 1.32 V | 0 | met |
+| func errors | 0 | tt, ff_hot, sf_cold, fs_hot at their own rails | 0 | met; ss_cold did not finish in the time limit, pending |
+| Code at 0.6 / 0.8 / 0.9 / 1.2 V | in rail order | tt | 37 / 22 / 17 / 11 | met |
+| Order margin | at least 1 code | tt, ff_hot, sf_cold, fs_hot | 2 (ff_hot, fs_hot) | met at four corners; ss_cold pending |
+| Mean step 0.6 to 0.9 V | at most 30 mV | tt, ff_hot, sf_cold, fs_hot | 27.3 mV (ff_hot) | met at four corners; ss_cold pending |
+| Conversion at 0.6 V | at most 1000 ns | tt, ff_hot, sf_cold, fs_hot | 150 ns (sf_cold) | met at four corners; ss_cold pending |
+| Conversion at 1.2 V | at most 20 ns | tt, ff_hot, sf_cold, fs_hot | 6.8 ns (fs_hot) | met at four corners; ss_cold pending |
+| Energy at 1.2 V | at most 6 pJ | tt | 7.11 pJ | missed, pending |
+| Idle current, 1.32 V, 85 C | at most 2 uA | ff_hot | 1.58 uA (line 0.96 uA) | met |
+| Sigma before trim, 0.6 V | at most 45 mV | tt, 30 samples | 6.3 mV | met |
+| Error after trim, 0.6 to 1.0 V | at most 60 mV | model | not built | pending |
+| Encoder, model agreement, flow | | | not built | pending |
 
 ## Getting started
 

@@ -37,7 +37,7 @@ def func(folder):
         if conv["done_rise"] is not None:
             print(f"t_conv_{n + 1}_ns = {(conv['done_rise'] - conv['start']) * 1e9:.4g}")
     for line in errors:
-        print(f"error: {line}")
+        print(f"miss: {line}")
     print(f"errors = {len(errors)}")
 
 

@@ -230,6 +230,9 @@ Timestep too small at ff_hot
 Power-up pulses in the line
    func at fs_hot, 0.6 V reported no free tap at the top in its first conversion: the last tap was set. The ramp from 0 V leaves pulses in the line, and with rst_n released 40 ns after the ramp they were still travelling when the first conversion captured. One traversal at ss_cold, 0.6 V takes about 480 ns (180 stages of 2.7 ns), so rst_n must now stay low for 600 ns after the rail is up, and the benches do so.
 
+Fault run voided instead of failing
+   The first CI run planted the write-data fault and func found three errors at every rail, but the post script printed each one on a line starting with ``error:``, which signoff takes as a broken run, so the fault counted as not caught. The lines now start with ``miss:``.
+
 Conversion bench saw a start during the ramp
    The kit buffer that drives start glitched while the rail ramped from 0 V, and convert counted six conversions. Edges before rst_n rises now belong to the power-up and are not counted (``bench/measure.py``, tested).
 

@@ -210,7 +210,7 @@ One whole-circuit run is one ngspice process on one core, with about 1300 PSP de
    * - ``make table`` (80 short runs, 8 jobs)
      - about 5 min
 
-The ss_cold runs of func and convert did not finish within an hour on one core, so ``function_corners`` and the convert rows have no figure at ss_cold and stand in ``signoff/pending``. The block sweeps and the transfer table do run at ss and -40 C (t_eg is 306 ns at 0.6 V, one traversal of the line about 480 ns), so a conversion at 0.6 V is expected near 310 ns there, but no whole-circuit run shows it yet. The benches' time limit is now 40 minutes, well above the 25 minutes of the slowest other corner, which keeps CI near 80 minutes: about 5 minutes for the table, 60 for the main run with ss_cold cut, and 17 for the planted fault's rerun of func at three rails. That is more than twice the 30-minute aim; func and convert at ss_cold cost most of it. ``reltol=1e-3`` would halve every run, but it stops with a time step too small at ff_hot (see below). Making ss_cold finish is the first job of the next revision.
+The ss_cold runs of func and convert did not finish within an hour on one core, so ``function_corners`` and the convert rows have no figure at ss_cold and stand in ``signoff/pending``. The block sweeps and the transfer table do run at ss and -40 C (t_eg is 306 ns at 0.6 V, one traversal of the line about 480 ns), so a conversion at 0.6 V is expected near 310 ns there, but no whole-circuit run shows it yet. The clean-clone run with a 60-minute limit took 82 minutes in all. The benches' time limit is now 40 minutes, well above the 25 minutes of the slowest other corner, which keeps CI near 80 minutes: about 5 minutes for the table, 60 for the main run with ss_cold cut, and 17 for the planted fault's rerun of func at three rails. That is more than twice the 30-minute aim; func and convert at ss_cold cost most of it. ``reltol=1e-3`` would halve every run, but it stops with a time step too small at ff_hot (see below). Making ss_cold finish is the first job of the next revision.
 
 Design failures
 ---------------

@@ -18,13 +18,13 @@ CASES = ROOT / "tests" / "cases"
 # raw files
 
 def test_raw_reads_known_values():
-    waves = measure.read_raw(CASES / "two_signals.raw")
+    waves = measure.read_raw(CASES / "two_signals_raw.txt")
     assert list(waves["time"]) == [0.0, 1e-9, 2e-9, 3e-9]
     assert waves["v(done)"][1] == pytest.approx(0.4)
     assert waves["i(vmeg)"][3] == pytest.approx(1e-3)
 
 
-@pytest.mark.parametrize("name", ["missing.raw", "truncated.raw", "garbled.raw"])
+@pytest.mark.parametrize("name", ["missing_raw.txt", "truncated_raw.txt", "garbled_raw.txt"])
 def test_raw_rejects_bad_input(name):
     with pytest.raises(MeasureError):
         measure.read_raw(CASES / name)

@@ -128,15 +128,15 @@ def conversions(time, start, done, level, after=-math.inf):
         t_rise = float(later[0]) if later.size else None
         t_fall = None
         if t_rise is not None:
-            after = falls[(falls > t_rise) & (falls < t_next)]
-            t_fall = float(after[0]) if after.size else None
+            falls_after = falls[(falls > t_rise) & (falls < t_next)]
+            t_fall = float(falls_after[0]) if falls_after.size else None
         found.append({"start": float(t_start), "done_rise": t_rise, "done_fall": t_fall})
     return found
 
 
-def reset_release(waves, level):
+def reset_release(time, rst_n, level):
     """Time at which rst_n last rose; edges before it belong to the power-up."""
-    rises = crossings(signal(waves, "time"), signal(waves, "v(rst_n)"), level, True)
+    rises = crossings(time, rst_n, level, True)
     if rises.size == 0:
         raise MeasureError("rst_n never rose")
     return float(rises[-1])
@@ -148,7 +148,8 @@ def func_errors(waves, vdd, expected=3, read_back=(1, 0, 1), least_free=4):
     level = vdd / 2
     bank = therm_bits(waves)
     start, done, rbit = signal(waves, "v(start)"), signal(waves, "v(done)"), signal(waves, "v(rbit)")
-    found = conversions(time, start, done, level, after=reset_release(waves, level))
+    released = reset_release(time, signal(waves, "v(rst_n)"), level)
+    found = conversions(time, start, done, level, after=released)
     errors = []
     codes = []
     if len(found) != expected:

@@ -52,7 +52,7 @@ def convert(folder):
 
     # normalise each edge to the rail at that moment
     level = 0.5 * vdd
-    released = measure.reset_release({"time": time, "v(rst_n)": measure.signal(waves, "v(rst_n)") - level}, 0.0)
+    released = measure.reset_release(time, measure.signal(waves, "v(rst_n)") - level, 0.0)
     found = measure.conversions(time, start - level, done - level, 0.0, after=released)
     if len(found) != len(RAILS) + 1:
         raise measure.MeasureError(f"{len(found)} conversions, expected {len(RAILS) + 1}")

@@ -183,6 +183,80 @@ def func_errors(waves, vdd, expected=3, read_back=(1, 0, 1), least_free=4):
     return errors, codes, found
 
 
+# event generator bench
+
+def eventgen_cycles(time, vdd, found, rbit, bl, blb, wl, rdd, expected=3, read_back=(1, 0, 1)):
+    """Per conversion: t_eg, read start level, read trip level, cut level and read share.
+
+    The read starts at the last word-line rise before stop; the trip is the
+    falling bitline's level, over the rail, when rdd crosses half rail, and
+    the cut its level when the word line has fallen to half rail.
+    """
+    level = vdd / 2
+    errors = []
+    cycles = []
+    if len(found) != expected:
+        errors.append(f"{len(found)} conversions, {expected} expected")
+    wl_rises = crossings(time, wl, level, True)
+    wl_falls = crossings(time, wl, level, False)
+    rdd_rises = crossings(time, rdd, level, True)
+    for n, conv in enumerate(found[:expected]):
+        tag = f"conversion {n + 1}"
+        if conv["done_rise"] is None:
+            errors.append(f"{tag}: stop never rose")
+            continue
+        go, stop = conv["start"], conv["done_rise"]
+        reads = wl_rises[(wl_rises > go) & (wl_rises < stop)]
+        trips = rdd_rises[(rdd_rises > go) & (rdd_rises < stop)]
+        if reads.size < 2:
+            errors.append(f"{tag}: {reads.size} word-line pulses before stop, 2 expected")
+            continue
+        if trips.size == 0:
+            errors.append(f"{tag}: read detector never tripped")
+            continue
+        read, trip = float(reads[-1]), float(trips[-1])
+        if not read < trip:
+            errors.append(f"{tag}: read detector tripped before the read began")
+            continue
+        cuts = wl_falls[wl_falls > read]
+        if cuts.size == 0:
+            errors.append(f"{tag}: word line never fell after the read")
+            continue
+        low = lambda when: min(value_at(time, bl, when), value_at(time, blb, when)) / vdd
+        start_level, trip_level, cut_level = low(read), low(trip), low(float(cuts[0]))
+        t_eg = stop - go
+        cycles.append({"t_eg": t_eg, "read_start": start_level, "trip": trip_level, "cut": cut_level,
+                       "share": (stop - read) / t_eg})
+        later = conv["done_fall"] if conv["done_fall"] is not None else float(time[-1])
+        bit = value_at(time, rbit, later) > level
+        if n < len(read_back) and int(bit) != read_back[n]:
+            errors.append(f"{tag}: read back {int(bit)}, expected {read_back[n]}")
+    pick = lambda key, worst: worst(c[key] for c in cycles) if cycles else None
+    return {"cycles": cycles, "errors": errors,
+            "trip_min_vdd": pick("trip", min), "trip_max_vdd": pick("trip", max),
+            "cut_min_vdd": pick("cut", min),
+            "read_start_vdd": pick("read_start", min), "read_share": pick("share", min)}
+
+
+def reset_settled(time, vdd, released, until, bl, blb, q, qb, wl, wen, high=0.9):
+    """Time from rst_n rising until word line and enable are low and both bitlines
+    are above `high` of the rail, and the lowest level of the cell's high side
+    over the rail in that time."""
+    time = np.asarray(time, dtype=float)
+    after = (time >= released) & (time <= until)
+    if not after.any():
+        raise MeasureError("no samples between reset release and the first start")
+    ready = ((np.asarray(wl) < vdd / 2) & (np.asarray(wen) < vdd / 2)
+             & (np.asarray(bl) > high * vdd) & (np.asarray(blb) > high * vdd))
+    index = np.nonzero(after)[0]
+    waiting = index[~ready[index]]
+    if waiting.size and waiting[-1] == index[-1]:
+        raise MeasureError("the event generator had not settled after reset when go rose")
+    settled = float(time[waiting[-1] + 1]) - released if waiting.size else 0.0
+    dip = float(np.min(np.maximum(np.asarray(q)[index], np.asarray(qb)[index]))) / vdd
+    return {"settled": settled, "dip": dip}
+
+
 # conversion bench
 
 def order_margin(codes_by_rail):

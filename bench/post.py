@@ -143,9 +143,39 @@ def mismatch(folder):
     print(f"rail_read_mv = {rail * 1e3:.5g}")
 
 
+# event generator
+
+def eventgen(folder):
+    waves = measure.read_raw(folder / "eventgen.raw")
+    time = measure.signal(waves, "time")
+    vdd = rail_of(waves)
+    level = vdd / 2
+    go, stop = measure.signal(waves, "v(go)"), measure.signal(waves, "v(stop)")
+    rbit = measure.signal(waves, "v(rbit)")
+    bl, blb = measure.signal(waves, "v(xeg.xcore.bl)"), measure.signal(waves, "v(xeg.xcore.blb)")
+    q, qb = measure.signal(waves, "v(xeg.xcore.q)"), measure.signal(waves, "v(xeg.xcore.qb)")
+    wl, wen = measure.signal(waves, "v(xeg.wl)"), measure.signal(waves, "v(xeg.wen)")
+    rdd = measure.signal(waves, "v(xeg.xctl.rdd)")
+    released = measure.reset_release(time, measure.signal(waves, "v(rst_n)"), level)
+    found = measure.conversions(time, go, stop, level, after=released)
+    report = measure.eventgen_cycles(time, vdd, found, rbit, bl, blb, wl, rdd)
+    release = measure.reset_settled(time, vdd, released, found[0]["start"] if found else float(time[-1]),
+                                    bl, blb, q, qb, wl, wen)
+    for n, cycle in enumerate(report["cycles"]):
+        print(f"t_eg_{n + 1}_ns = {cycle['t_eg'] * 1e9:.5g}")
+    for name in ("trip_min_vdd", "trip_max_vdd", "cut_min_vdd", "read_start_vdd", "read_share"):
+        if report[name] is not None:
+            print(f"{name} = {report[name]:.4g}")
+    print(f"release_ns = {release['settled'] * 1e9:.4g}")
+    print(f"release_dip_vdd = {release['dip']:.4g}")
+    for line in report["errors"]:
+        print(f"miss: {line}")
+    print(f"errors = {len(report['errors'])}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("func", "convert", "idle", "mismatch"))
+    parser.add_argument("bench", choices=("func", "convert", "idle", "mismatch", "eventgen"))
     args = parser.parse_args()
     try:
         globals()[args.bench](run_dir())

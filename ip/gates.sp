@@ -96,3 +96,17 @@ xpa y a vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.5
 xpb y b vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 xpc y c vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 .ends kr_nand3
+
+* word-line driver, y = not (rq_n or (b and (c or d)))
+* The read cut (b and a low bitline, c or d) pulls the word line down in
+* one stage; the rise is slow through three pMOS in series and is not timed.
+.subckt kr_wldrv rq_n b c d y vdd vss
+xnr y rq_n vss vss sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnb y b m vss sg13_lv_nmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xnc m c vss vss sg13_lv_nmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xnd m d vss vss sg13_lv_nmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xpr p1 rq_n vdd vdd sg13_lv_pmos w=2.70u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u
+xpb y b p1 vdd sg13_lv_pmos w=2.70u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u
+xpc p2 c p1 vdd sg13_lv_pmos w=2.70u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u
+xpd y d p2 vdd sg13_lv_pmos w=2.70u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u
+.ends kr_wldrv

@@ -1,0 +1,91 @@
+* keeprail event generator control
+.include gates.sp
+
+.subckt eg_control go rst_n stop rbit pre_n wl wen wen_n dat datb
++ hold0 hold1 rs_n bli blbi vdd vss
+
+* write detector, the cell holds dat
+xwd dat hold1 datb hold0 wd_n vdd vss kr_aoi22
+xwdi wd_n wd vdd vss kr_inv
+
+* restore dwell
+* Precharge stays on for eight more gate delays after the restore trip, so
+* the read starts above 0.9 vdd. This is a timing assumption, and the
+* event generator's bench prints the bitline level at read start.
+xrsi rs_n rs vdd vss kr_inv
+xdw1 rs dw1 vdd vss kr_inv
+xdw2 dw1 dw2 vdd vss kr_inv
+xdw3 dw2 dw3 vdd vss kr_inv
+xdw4 dw3 dw4 vdd vss kr_inv
+xdw5 dw4 dw5 vdd vss kr_inv
+xdw6 dw5 dw6 vdd vss kr_inv
+xdw7 dw6 dw7 vdd vss kr_inv
+xdw8 dw7 dw8 vdd vss kr_inv
+xdwi dw8 dw8_n vdd vss kr_inv
+* restored: trip, dwell and word line low; falls at once with the trip
+xrsd rs_n dw8_n wl rsd vdd vss kr_nor3
+
+* read detector, either bitline low
+xrdo bli blbi rdd_n vdd vss kr_nor2
+xrdi rdd_n rdd vdd vss kr_inv
+
+* controller
+* a: write done, b: restored after the write, stop: read done.
+* Each phase ends on a completion, and each completion also sees the word
+* line and precharge in the state that the phase needs.
+xca go wd rst_n a vdd vss kr_celem
+xcb a rsd rst_n b vdd vss kr_celem
+xcs b rdd rst_n stop_i vdd vss kr_celem
+
+* requests
+xai a a_n vdd vss kr_inv
+xwr go a_n wr_n vdd vss kr_nand2
+xsi stop_i stop_n vdd vss kr_inv
+xrd b stop_n rd_n vdd vss kr_nand2
+xbg b go bg_n vdd vss kr_nand2
+xrst rst_n rst vdd vss kr_inv
+
+* precharge on only in idle, restore and return, with wl seen low
+xpq1 wr_n bg_n pq1 vdd vss kr_nand2
+xpq2 pq1 rst wl pre_on vdd vss kr_nor3
+xpb1 pre_on pb1 vdd vss kr_inv
+xpb2 pb1 pb2 vdd vss kr_inv4
+xpb3 pb2 pre_n vdd vss kr_inv16
+xpoff pre_n pre_off_n vdd vss kr_inv
+
+* word line: precharge seen off, and write, read or reset
+* The read cut drops it as soon as a bitline crosses the read trip in the
+* read phase, before the C-element has answered, so the bitline stops near
+* half rail instead of running to ground.
+xwq wr_n rd_n rst_n wq vdd vss kr_nand3
+xwqi wq wq_n vdd vss kr_inv
+xwl1 wq_n pre_off_n wlrq vdd vss kr_nor2
+xwl2 wlrq wlrq_n vdd vss kr_inv
+xwl wlrq_n b bli blbi wl vdd vss kr_wldrv
+
+* write driver enable: precharge seen off, and write or reset
+xeq wr_n rst_n eq vdd vss kr_nand2
+xeqi eq eq_n vdd vss kr_inv
+xen eq_n pre_off_n wen0 vdd vss kr_nor2
+xenb1 wen0 wen_n vdd vss kr_inv4
+xenb2 wen_n wen vdd vss kr_inv4
+
+* write data
+* Held at 0 from reset until the enable has been seen low once after it,
+* so the data never changes under an open word line and driver.
+xarm rst_n wen_n rst_n armed vdd vss kr_celem
+xdat rbit_n armed dat0 vdd vss kr_nand2
+xdatb1 dat0 dat vdd vss kr_inv4
+xdatb2 dat datb vdd vss kr_inv4
+
+* read-back latch, set when blb fell and reset when bl fell, during the read
+xrw rd_n rdwin vdd vss kr_inv
+xsets blbi rdwin set_n vdd vss kr_nand2
+xrsts bli rdwin clr_n vdd vss kr_nand2
+xrl1 set_n rbit_n rbit_i vdd vss kr_nand2
+xrl2 clr_n rst_n rbit_i rbit_n vdd vss kr_nand3
+
+* outputs
+xso stop_n stop vdd vss kr_inv4
+xro rbit_n rbit vdd vss kr_inv
+.ends eg_control

@@ -24,7 +24,7 @@ def log(name):
 def test_measures_read_from_log():
     values, failed, errors = sweeps.parse_log(log("eg_measures.log"))
     assert not failed and not errors
-    assert set(sweeps.EG_MEASURES) <= set(values)
+    assert {"go1", "stop1", "go2", "stop2", "read2"} <= set(values)
     assert values["stop2"] == pytest.approx(1.096196e-06)
     go2, stop2 = sweeps.require(values, failed, ("go2", "stop2"), "case")
     assert (stop2 - go2) * 1e9 == pytest.approx(306.11, abs=0.01)
@@ -36,11 +36,18 @@ def test_node_listing_is_not_a_measure():
 
 
 def test_eg_result_from_log():
-    values, failed, _ = sweeps.parse_log(log("eg_measures.log"))
-    result = sweeps.eg_result(values, failed, 0.6, "case")
-    assert result["t_eg"] * 1e9 == pytest.approx(306.11, abs=0.01)
-    assert result["bl_low"] == pytest.approx(0.6076543 / 0.5999808)
+    values, failed, _ = sweeps.parse_log(log("eg_return.log"))
+    result = sweeps.eg_result(values, failed, 0.8, "case")
+    assert result["t_eg"] * 1e9 == pytest.approx(117.4494 - 98.79876, abs=1e-3)
+    assert result["e_eg"] * 1e12 == pytest.approx(1.64785 * 0.8)
     assert 0 < result["read_share"] < 1
+
+
+def test_eg_return_phase_required():
+    values, failed, _ = sweeps.parse_log(log("eg_return.log"))
+    values["stopfall2"] = values["gofall2"] - 1e-9
+    with pytest.raises(sweeps.MeasureError, match="second conversion"):
+        sweeps.eg_result(values, failed, 0.8, "case")
 
 
 def test_failed_measure_is_reported():
@@ -61,10 +68,10 @@ def test_missing_measure_is_reported():
 
 
 def test_rbit_stuck_is_an_error():
-    values, failed, _ = sweeps.parse_log(log("eg_measures.log"))
-    values["rbit2"] = 0.6
+    values, failed, _ = sweeps.parse_log(log("eg_return.log"))
+    values["rbit2"] = 0.8
     with pytest.raises(sweeps.RunError, match="rbit"):
-        sweeps.eg_result(values, failed, 0.6, "case")
+        sweeps.eg_result(values, failed, 0.8, "case")
 
 
 def test_simulator_error_is_reported():
@@ -85,24 +92,86 @@ def test_empty_log_has_no_measures():
         sweeps.require(values, failed, ("go2",), "case")
 
 
+# time the line stages
+
+def test_line_result_from_log():
+    values, failed, errors = sweeps.parse_log(log("line_measures.log"))
+    assert not failed and not errors
+    result = sweeps.line_result(values, failed, 0.8, "case")
+    fall = ((8.823876 - 8.017594) + (10.24325 - 9.437760) + (11.65991 - 10.85512)) / 3
+    rise = ((9.437760 - 8.823876) + (10.85512 - 10.24325) + (12.26924 - 11.65991)) / 3
+    assert result["tapped_fall"] * 1e9 == pytest.approx(fall, rel=1e-6)
+    assert result["tapped_rise"] * 1e9 == pytest.approx(rise, rel=1e-6)
+    assert result["untapped_fall"] + result["untapped_rise"] < result["tapped_fall"] + result["tapped_rise"]
+    assert result["q_tapped"] > result["q_untapped"] > 0
+
+
+def test_line_without_return_edge_is_retried():
+    values, failed, _ = sweeps.parse_log(log("line_measures.log"))
+    failed = failed | {"tback"}
+    with pytest.raises(sweeps.MeasureError, match="did not pass"):
+        sweeps.line_result(values, failed, 0.8, "case")
+
+
+# count along the built line
+
+SYNTHETIC = {"tapped_fall": 3.0, "tapped_rise": 1.0, "untapped_fall": 2.0, "untapped_rise": 0.5}
+
+
+@pytest.mark.parametrize("t_eg, stages, code, past", [
+    (9.0, 4 + 2.5 / 3, 2, False),
+    (10.75, 6.375, 3, False),
+    (13.5, 8.25, 4, False),
+    (20.0, 13.6, 4, True),
+])
+def test_count_along_synthetic_line(t_eg, stages, code, past):
+    # Arrivals at stages 1 to 10: 2, 3, 6, 6.5, 9.5, 10, 12, 13, 15, 15.5.
+    reached, found, beyond = sweeps.line_count(t_eg, SYNTHETIC, taps=(2, 3, 5, 8), stages=10)
+    assert reached == pytest.approx(stages)
+    assert found == code
+    assert beyond == past
+
+
+def test_count_along_built_tap_plan():
+    uniform = dict.fromkeys(SYNTHETIC, 1.0)
+    assert sweeps.TAPS[:3] == (6, 7, 8) and 50 in sweeps.TAPS and 49 not in sweeps.TAPS
+    reached, code, beyond = sweeps.line_count(49.5, uniform)
+    assert reached == pytest.approx(49.5) and not beyond
+    assert code == 25 + 9
+    assert sweeps.line_count(50.5, uniform)[1] == 25 + 10
+    assert sweeps.line_count(5.5, uniform)[1] == 0
+
+
+def test_bad_tap_plan_rejected():
+    with pytest.raises(sweeps.RunError, match="tap plan"):
+        sweeps.line_count(5.0, SYNTHETIC, taps=(3, 2), stages=10)
+    with pytest.raises(sweeps.RunError, match="tap plan"):
+        sweeps.line_count(5.0, SYNTHETIC, taps=(2, 11), stages=10)
+
+
 # read the transfer table
 
 def test_transfer_table_read():
-    curves = sweeps.read_transfer(CASES / "transfer_ok.csv")
+    curves = sweeps.read_transfer(CASES / "transfer_taps_ok.csv")
     assert set(curves) == set(SIGNOFF)
     tt = curves["tt"]
     assert list(tt.vdd) == [0.45, 0.80]
     assert tt.count[1] == pytest.approx(25.594)
     assert tt.t_eg_ns[0] == pytest.approx(569.23)
     assert math.isclose(tt.t_stage_ps[1], 707.12)
+    assert tt.t_untapped_ps[1] == pytest.approx(586.91)
+    assert tt.stages[1] == pytest.approx(28.153)
+    assert list(tt.code) == [149, 20]
 
 
 @pytest.mark.parametrize("case, message", [
     ("transfer_missing.csv", "no such file"),
-    ("transfer_no_fs_hot.csv", "fs_hot"),
-    ("transfer_garbled.csv", "cannot parse"),
-    ("transfer_nan.csv", "finite"),
-    ("transfer_no_header.csv", "header"),
+    ("transfer_taps_no_fs_hot.csv", "fs_hot"),
+    ("transfer_taps_garbled.csv", "cannot parse"),
+    ("transfer_taps_nan.csv", "finite"),
+    ("transfer_taps_fractional_code.csv", "cannot parse"),
+    ("transfer_taps_no_header.csv", "header"),
+    ("transfer_ok.csv", "header"),
 ])
 def test_transfer_table_rejected(case, message):
     with pytest.raises(sweeps.TableError, match=message):
@@ -112,13 +181,15 @@ def test_transfer_table_rejected(case, message):
 # read the sweep results
 
 def test_sweep_csv_read():
-    rows = sweeps.read_sweep_csv(CASES / "line_sweep.csv", sweeps.LINE_COLUMNS)
-    assert rows[("ss_-40", 0.6)]["t_stage"] == pytest.approx(2670e-12)
-    assert rows[("tt_25", 0.8)]["t_stage"] == pytest.approx(707.12e-12)
+    rows = sweeps.read_sweep_csv(CASES / "line_taps_sweep.csv", sweeps.LINE_COLUMNS)
+    assert rows[("ss_-40", 0.6)]["tapped_fall"] == pytest.approx(2900e-12)
+    assert rows[("tt_25", 0.8)]["t_stage"] == pytest.approx((805.52 + 611.69) / 2 * 1e-12)
+    assert rows[("tt_25", 0.8)]["q_latch"] == pytest.approx(8.9e-15)
+    assert rows[("tt_25", 0.8)]["i_untapped"] == pytest.approx(0.25e-9)
 
 
 def test_sweep_csv_rejected():
     with pytest.raises(sweeps.TableError, match="cannot parse"):
-        sweeps.read_sweep_csv(CASES / "line_sweep_garbled.csv", sweeps.LINE_COLUMNS)
+        sweeps.read_sweep_csv(CASES / "line_taps_sweep_garbled.csv", sweeps.LINE_COLUMNS)
     with pytest.raises(sweeps.TableError, match="header"):
-        sweeps.read_sweep_csv(CASES / "line_sweep.csv", sweeps.EG_COLUMNS)
+        sweeps.read_sweep_csv(CASES / "line_sweep.csv", sweeps.LINE_COLUMNS)

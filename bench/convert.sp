@@ -20,15 +20,18 @@ vmcap vdd vdd_cap 0
 brst rst_src 0 v=v(vdd) * (time < 710n ? 0 : 1)
 xbrst rst_n rst_src vdd 0 sg13g2_buf_1
 
-* node model, one node clock (20 ns) of delay as in func
-vrun run_src 0 pwl(0 0 740n 0 740.2n 1)
+* node model, as in func
+* start falls 60 ns after done rises and rises 20 ns after it falls; the
+* first start comes 150 ns after rst_n rises.
+vrun run_src 0 pwl(0 0 860n 0 860.2n 1)
 aadc [run_src] [run_d] bridge_in
 bdone done_level 0 v=v(done) / max(v(vdd), 0.1)
 aadcd [done_level] [done_d] bridge_in
 .model bridge_in adc_bridge(in_low=0.45 in_high=0.55)
 adel done_d sdone node_clock
 asi sdone sdone_n node_inv
-.model node_clock d_buffer(rise_delay=20n fall_delay=20n)
+.model node_clock d_buffer(rise_delay=60n fall_delay=20n)
+.model node_late d_buffer(rise_delay=100p fall_delay=20n)
 .model node_ff d_dff(clk_delay=100p set_delay=100p reset_delay=100p rise_delay=100p fall_delay=100p)
 
 * count finished conversions on done falling
@@ -42,7 +45,7 @@ ar run_d run_n node_inv
 * five conversions: stop once the count reaches 5 (q2 and q0)
 ana [q0 q2] more node_nand
 * start one more node clock later, so the count has settled before it is read
-adel2 sdone sdone_late node_clock
+adel2 sdone sdone_late node_late
 asi2 sdone_late sdone_late_n node_inv
 ast [run_d more sdone_late_n] start_q node_and
 afin [q0 q2 sdone_n] fin_d node_and

@@ -13,7 +13,7 @@ cdec vdd 0 100p
 vrst rst_src 0 pwl(0 0 20n 0 20.5n {vdd})
 xbrst rst_n rst_src vdd 0 sg13g2_buf_1
 xbgo go go_src vdd 0 sg13g2_buf_1
-xeg go rst_n stop rbit vdd 0 eventgen
+xeg go rst_n stop rbit ready vdd 0 eventgen
 xlrb rbit_load rbit vdd 0 sg13g2_inv_1
 cwrb rbit 0 10f
 
@@ -43,7 +43,7 @@ adac [go_d fin_d] [go_src fin] bridge_out
 rgo go_src 0 1meg
 rfin fin 0 1meg
 
-.save v(vdd) v(go) v(stop) v(rbit) v(rst_n) v(fin)
+.save v(vdd) v(go) v(stop) v(rbit) v(rst_n) v(fin) v(ready)
 .save v(xeg.xcore.bl) v(xeg.xcore.blb) v(xeg.xcore.q) v(xeg.xcore.qb)
 .save v(xeg.wl) v(xeg.wen) v(xeg.pre_n) v(xeg.xctl.rdd) v(xeg.xctl.b)
 .control

@@ -20,18 +20,20 @@ vrst rst_src 0 pwl(0 0 710n 0 710.2n {vdd})
 xbrst rst_n rst_src vdd 0 sg13g2_buf_1
 
 * node model
-* start follows done one node clock (20 ns) late: it falls 20 ns after done
-* rises and rises 20 ns after done falls, for three conversions in all. A
-* delay stands in for the 50 MHz clock, which would put a breakpoint in the
+* The first start comes 150 ns after rst_n rises, the least time that the
+* datasheet states. start falls three node clocks (60 ns) after done rises,
+* once the encoder has synchronised done and taken the code, and rises one
+* node clock (20 ns) after done falls, for three conversions in all. Delays
+* stand in for the 50 MHz clock, which would put a breakpoint in the
 * transient every 10 ns.
-vrun run_src 0 pwl(0 0 740n 0 740.2n 1)
+vrun run_src 0 pwl(0 0 860n 0 860.2n 1)
 aadc [run_src] [run_d] bridge_in
 aadcd [done] [done_d] bridge_done
 .model bridge_in adc_bridge(in_low=0.45 in_high=0.55)
 .model bridge_done adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd})
 adel done_d sdone node_clock
 asi sdone sdone_n node_inv
-.model node_clock d_buffer(rise_delay=20n fall_delay=20n)
+.model node_clock d_buffer(rise_delay=60n fall_delay=20n)
 .model node_ff d_dff(clk_delay=100p set_delay=100p reset_delay=100p rise_delay=100p fall_delay=100p)
 
 * count done rising edges, stop after three

@@ -18,7 +18,7 @@ vmcap vdd vdd_cap 0
 * done has fallen, never taken from an operating point.
 vrst rst_src 0 pwl(0 0 710n 0 710.2n {vdd})
 xbrst rst_n rst_src vdd 0 sg13g2_buf_1
-vstart start_src 0 pwl(0 0 760n 0 760.5n {vdd} 1060n {vdd} 1060.5n 0)
+vstart start_src 0 pwl(0 0 860n 0 860.5n {vdd} 1160n {vdd} 1160.5n 0)
 xbstart start start_src vdd 0 sg13g2_buf_1
 
 .save v(vdd) v(start) v(done) v(rbit)
@@ -26,7 +26,7 @@ xbstart start start_src vdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 set filetype=ascii
-tran 2n 2.1u
+tran 2n 2.2u
 write idle.raw
 .endc
 .end

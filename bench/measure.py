@@ -108,6 +108,35 @@ def sample_bits(time, bank, when, level):
     return row > level
 
 
+# code sampling
+# The encoder takes therm two node clocks (40 ns at 50 MHz) after done
+# rises, once its two-flop synchroniser has passed done.
+SAMPLE_DELAY = 40e-9
+
+
+def sample_time(conv, delay=SAMPLE_DELAY):
+    """When the encoder takes the code; done must still be high then."""
+    if conv["done_rise"] is None:
+        raise MeasureError("done never rose")
+    when = conv["done_rise"] + delay
+    if conv["done_fall"] is not None and conv["done_fall"] <= when:
+        raise MeasureError(f"done fell {(conv['done_fall'] - conv['done_rise']) * 1e9:.3g} ns after it rose, "
+                           f"before the code is taken")
+    return when
+
+
+def settle_time(time, bank, level, t_from, t_to, reference):
+    """Latest crossing of any therm output between t_from and t_to, from reference."""
+    latest = -math.inf
+    for i in range(bank.shape[1]):
+        edges = np.concatenate((crossings(time, bank[:, i], level, True),
+                                crossings(time, bank[:, i], level, False)))
+        edges = edges[(edges > t_from) & (edges <= t_to)]
+        if edges.size:
+            latest = max(latest, float(edges.max()))
+    return latest - reference
+
+
 # conversions
 
 def conversions(time, start, done, level, after=-math.inf):
@@ -162,8 +191,12 @@ def func_errors(waves, vdd, expected=3, read_back=(1, 0, 1), least_free=4):
             continue
         if conv["done_fall"] is None:
             errors.append(f"{tag}: done never fell")
-        hold_end = conv["done_fall"] if conv["done_fall"] is not None else float(time[-1])
-        when = 0.5 * (conv["done_rise"] + hold_end)
+        try:
+            when = sample_time(conv)
+        except MeasureError as err:
+            errors.append(f"{tag}: {err}")
+            codes.append(None)
+            continue
         bits = sample_bits(time, bank, when, level)
         codes.append(code_of(bits))
         if bubbles(bits) > 1:
@@ -255,6 +288,54 @@ def reset_settled(time, vdd, released, until, bl, blb, q, qb, wl, wen, high=0.9)
     settled = float(time[waiting[-1] + 1]) - released if waiting.size else 0.0
     dip = float(np.min(np.maximum(np.asarray(q)[index], np.asarray(qb)[index]))) / vdd
     return {"settled": settled, "dip": dip}
+
+
+# reset recovery bench
+
+def recovery_errors(waves, vdd, stalled_at, released_at, least_free=4):
+    """Errors of a reset inside a conversion with start held high.
+
+    The first conversion is the reference. The second is cut by rst_n
+    between stalled_at and released_at, and the one that follows the
+    release must finish with the same code within 1 and read back 1.
+    """
+    time = signal(waves, "time")
+    level = vdd / 2
+    bank = therm_bits(waves)
+    start, done, rbit = signal(waves, "v(start)"), signal(waves, "v(done)"), signal(waves, "v(rbit)")
+    errors = []
+    first = conversions(time, start - level, done - level, 0.0, after=0.0)
+    first = [c for c in first if c["start"] < stalled_at]
+    if not first or first[0]["done_rise"] is None:
+        return ["the reference conversion did not finish"], []
+    codes = [code_of(sample_bits(time, bank, sample_time(first[0]), level))]
+    rises = crossings(time, done, level, True)
+    cut = rises[(rises > stalled_at) & (rises < released_at)]
+    if cut.size:
+        errors.append("done rose while rst_n was low")
+    after = rises[rises > released_at]
+    if after.size == 0:
+        errors.append("no conversion finished after the reset")
+        return errors, codes
+    falls = crossings(time, done, level, False)
+    later = falls[falls > after[0]]
+    conv = {"start": released_at, "done_rise": float(after[0]),
+            "done_fall": float(later[0]) if later.size else None}
+    when = sample_time(conv)
+    bits = sample_bits(time, bank, when, level)
+    codes.append(code_of(bits))
+    if abs(codes[1] - codes[0]) > 1:
+        errors.append(f"code {codes[1]} after the reset, {codes[0]} before it")
+    if bubbles(bits) > 1:
+        errors.append(f"{bubbles(bits)} bubbles after the reset")
+    low, high = free_taps(bits)
+    if min(low, high) < least_free:
+        errors.append(f"{low} free taps at the bottom and {high} at the top after the reset")
+    if value_at(time, rbit, when) < level:
+        errors.append("read back 0 after the reset, expected 1")
+    if conv["done_fall"] is None:
+        errors.append("done never fell after the recovered conversion")
+    return errors, codes
 
 
 # conversion bench

@@ -15,7 +15,7 @@ cdec vdd 0 100p
 vrst rst_src 0 pwl(0 0 20n 0 20.5n {vdd})
 xbrst rst_n rst_src vdd 0 sg13g2_buf_1
 xbgo go go_src vdd 0 sg13g2_buf_1
-xeg go rst_n stop rbit vdd 0 eventgen
+xeg go rst_n stop rbit ready vdd 0 eventgen
 
 * go sequencer
 vrun run_src 0 pwl(0 0 40n 0 40.2n 1)

@@ -58,16 +58,22 @@ def convert(folder):
         raise measure.MeasureError(f"{len(found)} conversions, expected {len(RAILS) + 1}")
     codes = {}
     times = {}
+    settle = -float("inf")
     for rail, conv in zip(RAILS, found[1:]):
         if conv["done_rise"] is None or conv["done_fall"] is None:
             raise measure.MeasureError(f"conversion at {rail} V did not finish")
-        when = 0.5 * (conv["done_rise"] + conv["done_fall"])
+        when = measure.sample_time(conv)
         here = measure.value_at(time, vdd, when)
         if abs(here - rail) > 0.02:
             raise measure.MeasureError(f"rail reads {here:.3f} V during the {rail} V conversion")
-        codes[rail] = measure.code_of(measure.sample_bits(time, bank, when, here / 2))
+        bits = measure.sample_bits(time, bank, when, here / 2)
+        codes[rail] = measure.code_of(bits)
         times[rail] = conv["done_rise"] - conv["start"]
-        print(f"code_{str(rail).replace('.', 'v')} = {codes[rail]}")
+        settle = max(settle, measure.settle_time(time, bank, here / 2, conv["start"], when, conv["done_rise"]))
+        tag = str(rail).replace('.', 'v')
+        print(f"code_{tag} = {codes[rail]}")
+        print(f"bubbles_{tag} = {measure.bubbles(bits)}")
+    print(f"t_settle_ns = {settle * 1e9:.4g}")
     print(f"order_margin = {measure.order_margin(codes)}")
     print(f"mean_step_mv = {measure.mean_step_mv(codes[0.6], codes[0.9]):.4g}")
     print(f"t_conv_0v6_ns = {times[0.6] * 1e9:.4g}")
@@ -143,6 +149,25 @@ def mismatch(folder):
     print(f"rail_read_mv = {rail * 1e3:.5g}")
 
 
+# reset recovery
+
+def recover(folder):
+    waves = measure.read_raw(folder / "recover.raw")
+    vdd = rail_of(waves)
+    time = measure.signal(waves, "time")
+    rst_n = measure.signal(waves, "v(rst_n)")
+    falls = measure.crossings(time, rst_n, vdd / 2, False)
+    rises = measure.crossings(time, rst_n, vdd / 2, True)
+    if falls.size < 1 or rises.size < 2:
+        raise measure.MeasureError("rst_n did not fall and rise again after power-up")
+    errors, codes = measure.recovery_errors(waves, vdd, float(falls[-1]), float(rises[-1]))
+    for n, code in enumerate(codes):
+        print(f"code_{n + 1} = {code}")
+    for line in errors:
+        print(f"miss: {line}")
+    print(f"errors = {len(errors)}")
+
+
 # event generator
 
 def eventgen(folder):
@@ -167,6 +192,11 @@ def eventgen(folder):
         if report[name] is not None:
             print(f"{name} = {report[name]:.4g}")
     print(f"release_ns = {release['settled'] * 1e9:.4g}")
+    ready = measure.crossings(time, measure.signal(waves, "v(ready)"), level, True)
+    ready = ready[ready > released]
+    if ready.size == 0:
+        raise measure.MeasureError("ready never rose after reset")
+    print(f"ready_ns = {(ready[0] - released) * 1e9:.4g}")
     print(f"release_dip_vdd = {release['dip']:.4g}")
     for line in report["errors"]:
         print(f"miss: {line}")
@@ -175,7 +205,7 @@ def eventgen(folder):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("func", "convert", "idle", "mismatch", "eventgen"))
+    parser.add_argument("bench", choices=("func", "convert", "idle", "mismatch", "eventgen", "recover"))
     args = parser.parse_args()
     try:
         globals()[args.bench](run_dir())

@@ -1,7 +1,7 @@
 * keeprail event generator control
 .include gates.sp
 
-.subckt eg_control go rst_n stop rbit pre_n wl wen wen_n dat datb
+.subckt eg_control go rst_n stop rbit ready pre_n wl wen wen_n dat datb
 + hold0 hold1 rs_n bli blbi vdd vss
 
 * write detector, the cell holds dat
@@ -70,10 +70,17 @@ xen eq_n pre_off_n wen0 vdd vss kr_nor2
 xenb1 wen0 wen_n vdd vss kr_inv4
 xenb2 wen_n wen vdd vss kr_inv4
 
-* write data
-* Held at 0 from reset until the enable has been seen low once after it,
-* so the data never changes under an open word line and driver.
-xarm rst_n wen_n rst_n armed vdd vss kr_celem
+* ready after reset
+* Set once reset has ended with the enable low and both bitlines above the
+* restore trip, and held until the next reset. The start tree launches
+* nothing before it, so a start held high through a reset cannot begin a
+* write on stale data or on empty bitlines.
+xrdy wen rs_n settled vdd vss kr_nor2
+xarm rst_n settled rst_n armed vdd vss kr_celem
+xrdyb1 armed ready_n vdd vss kr_inv
+xrdyb2 ready_n ready vdd vss kr_inv
+
+* write data, held at 0 until ready
 xdat rbit_n armed dat0 vdd vss kr_nand2
 xdatb1 dat0 dat vdd vss kr_inv4
 xdatb2 dat datb vdd vss kr_inv4

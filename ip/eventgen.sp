@@ -2,9 +2,9 @@
 .include eg_core.sp
 .include eg_control.sp
 
-.subckt eventgen go rst_n stop rbit vdd vss
+.subckt eventgen go rst_n stop rbit ready vdd vss
 xcore pre_n wl wen wen_n dat datb hold0 hold1 rs_n bli blbi vdd vss eg_core
-xctl go rst_n stop rbit pre_n wl wen wen_n dat datb hold0 hold1 rs_n bli blbi vdd vss eg_control
+xctl go rst_n stop rbit ready pre_n wl wen wen_n dat datb hold0 hold1 rs_n bli blbi vdd vss eg_control
 
 * wires between control and core
 * Estimated at 0.2 fF/um of Metal2 beside its neighbours: the control sits

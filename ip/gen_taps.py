@@ -70,25 +70,28 @@ def delay_line(taps, stages=STAGES):
 
 
 def capture_latch(name, inverting):
-    # the output is one of the two storage nodes, so the latch needs no buffer
-    x, y = ("q", "y") if inverting else ("x", "q")
+    # the inverting latch takes its output from the other storage node
+    out = "y" if inverting else "x"
     sense = "tap low when passed" if inverting else "tap high when passed"
     return (
         f"* capture latch, {sense}\n"
         f".subckt {name} d clk clkb q vdd vss\n"
         "* input, transparent while clk is low; small so the tap sees about 1 fF\n"
         + pmos("pi1", "m1", "d", "vdd", 0.30)
-        + pmos("pi2", x, "clk", "m1", 0.30)
-        + nmos("ni2", x, "clkb", "m2", 0.30)
+        + pmos("pi2", "x", "clk", "m1", 0.30)
+        + nmos("ni2", "x", "clkb", "m2", 0.30)
         + nmos("ni1", "m2", "d", "vss", 0.30)
         + "* storage\n"
-        + nmos("yn", y, x, "vss", 0.30)
-        + pmos("yp", y, x, "vdd", 0.45)
+        + nmos("yn", "y", "x", "vss", 0.30)
+        + pmos("yp", "y", "x", "vdd", 0.45)
         + "* feedback, closed while clk is high\n"
-        + pmos("pf1", "m3", y, "vdd", 0.15)
-        + pmos("pf2", x, "clkb", "m3", 0.15)
-        + nmos("nf2", x, "clk", "m4", 0.15)
-        + nmos("nf1", "m4", y, "vss", 0.15)
+        + pmos("pf1", "m3", "y", "vdd", 0.15)
+        + pmos("pf2", "x", "clkb", "m3", 0.15)
+        + nmos("nf2", "x", "clk", "m4", 0.15)
+        + nmos("nf1", "m4", "y", "vss", 0.15)
+        + "* output buffer, keeps the pin's load off the storage nodes\n"
+        + nmos("on", "q", out, "vss", 0.30)
+        + pmos("op", "q", out, "vdd", 0.45)
         + f".ends {name}\n"
     )
 
@@ -130,8 +133,8 @@ def top(taps):
         + ".subckt keeprail start rst_n done rbit\n"
         + f"+ {therm}\n"
         + "+ vdd_start vdd_eg vdd_line vdd_stop vdd_cap vss\n"
-        + "xstart start rst_n go line_in vdd_start vss start_tree\n"
-        + "xeg go rst_n stop rbit vdd_eg vss eventgen\n"
+        + "xstart start rst_n ready go line_in vdd_start vss start_tree\n"
+        + "xeg go rst_n stop rbit ready vdd_eg vss eventgen\n"
         + f"xline line_in tail\n+ {tapn}\n+ vdd_line vss delay_line\n"
         + f"xstop stop tail rst_n done\n+ {clocks}\n+ vdd_stop vss stop_tree\n"
         + f"xcap\n+ {tapn}\n+ {therm}\n+ {clocks}\n+ vdd_cap vss capture_bank\n"
@@ -142,10 +145,18 @@ def top(taps):
 def dut(taps):
     therm = " ".join(f"therm{i}" for i in range(len(taps)))
     names = " ".join(f"v(therm{i})" for i in range(len(taps)))
+    loads = "".join(f"xlt{i} therm{i} therm{i}_load vdd 0 sg13g2_inv_1\ncwt{i} therm{i} 0 10f\n"
+                    for i in range(len(taps)))
     return (STAMP + "* keeprail instance and thermometer probes for the testbenches\n"
             + f"* {len(taps)} taps at stages " + " ".join(map(str, taps)) + "\n"
             + f"xdut start rst_n done rbit\n+ {therm}\n"
             + "+ vdd_start vdd_eg vdd_line vdd_stop vdd_cap 0 keeprail\n"
+            + "\n* output loads\n"
+            + "* Each output drives one kit cell input and about 50 um of wire to the\n"
+            + "* encoder, taken as 10 fF; the kit's inv_1 stands in for the encoder's flop.\n"
+            + "xldone done done_load vdd 0 sg13g2_inv_1\ncwdone done 0 10f\n"
+            + "xlrbit rbit rbit_load vdd 0 sg13g2_inv_1\ncwrbit rbit 0 10f\n"
+            + loads
             + f".save {names}\n")
 
 

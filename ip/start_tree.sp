@@ -1,14 +1,17 @@
 * keeprail start tree
 .include gates.sp
 
-.subckt start_tree start rst_n go line_in vdd vss
+.subckt start_tree start rst_n ready go line_in vdd vss
 
-* regenerate start, gated by reset
+* regenerate start, gated by reset and ready
 * go and line_in stay low while rst_n is low, so a reset empties the line
-* even if start is held high after a stalled conversion.
+* even if start is held high after a stalled conversion. After reset they
+* wait for the event generator's ready, so both start together.
 xs1 start start_n vdd vss kr_inv
 xr1 rst_n rst vdd vss kr_inv
-xg0 start_n rst launch vdd vss kr_nor2
+xy1 ready ready_n vdd vss kr_inv
+xg0 start_n rst ready_n launch vdd vss kr_nor3
+cwrdy ready vss 10f
 
 * matched branches, two stages each
 xa1 launch go_n vdd vss kr_inv

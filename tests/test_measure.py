@@ -220,3 +220,138 @@ def test_decode_rejects_out_of_range_and_wrong_sign():
     rails, counts = table(slope=3.0)
     with pytest.raises(MeasureError):
         measure.decode_rail(100.0, rails, counts)
+
+
+# code sampling
+
+def test_sample_time_after_synchroniser():
+    conv = {"start": 0.0, "done_rise": 100e-9, "done_fall": 300e-9}
+    assert measure.sample_time(conv) == pytest.approx(140e-9)
+
+
+def test_sample_time_needs_done_high():
+    with pytest.raises(MeasureError):
+        measure.sample_time({"start": 0.0, "done_rise": 100e-9, "done_fall": 130e-9})
+    with pytest.raises(MeasureError):
+        measure.sample_time({"start": 0.0, "done_rise": None, "done_fall": None})
+
+
+def test_settle_time_takes_the_latest_bit():
+    time = np.linspace(0, 100e-9, 1001)
+    early = np.where(time > 20e-9, 1.0, 0.0)
+    late = np.where(time > 70e-9, 1.0, 0.0)
+    for bank in (np.column_stack([early, late]), np.column_stack([late, early])):
+        settle = measure.settle_time(time, bank, 0.5, 0.0, 90e-9, 50e-9)
+        assert settle == pytest.approx(20e-9, abs=0.2e-9)
+
+
+# event generator
+
+def eventgen_waves(trip_at=0.45):
+    """Three conversions on a synthetic event generator, rail 1 V.
+
+    Each: go at 100 ns steps, a write pulse on wl, a read from 40 ns on,
+    the falling bitline a ramp of 1 V per 20 ns, rdd rising when it reaches
+    trip_at, stop 2 ns later, and rbit alternating 1, 0, 1.
+    """
+    time = np.arange(0, 400e-9, 0.1e-9)
+    go = np.zeros_like(time)
+    stop = np.zeros_like(time)
+    wl = np.zeros_like(time)
+    rdd = np.zeros_like(time)
+    bl = np.ones_like(time)
+    blb = np.ones_like(time)
+    rbit = np.zeros_like(time)
+    for n in range(3):
+        t0 = 50e-9 + n * 100e-9
+        local = time - t0
+        go[(local > 0) & (local < 80e-9)] = 1.0
+        wl[(local > 10e-9) & (local < 20e-9)] = 1.0
+        ramp = np.clip(1 - (local - 40e-9) / 20e-9, 0, 1)
+        t_trip = 40e-9 + (1 - trip_at) * 20e-9
+        reading = (local >= 40e-9) & (local < t_trip + 1e-9)
+        falling = bl if n % 2 else blb
+        falling[reading] = ramp[reading]
+        wl[reading] = 1.0
+        rdd[(local > t_trip) & (local < 75e-9)] = 1.0
+        stop[(local > t_trip + 2e-9) & (local < 85e-9)] = 1.0
+        rbit[local > t_trip + 2e-9] = 1.0 - n % 2
+    return time, go, stop, rbit, bl, blb, wl, rdd
+
+
+def test_eventgen_trip_and_share():
+    time, go, stop, rbit, bl, blb, wl, rdd = eventgen_waves(0.45)
+    found = measure.conversions(time, go - 0.5, stop - 0.5, 0.0)
+    report = measure.eventgen_cycles(time, 1.0, found, rbit, bl, blb, wl, rdd)
+    assert report["errors"] == []
+    assert report["trip_min_vdd"] == pytest.approx(0.45, abs=0.01)
+    assert report["read_start_vdd"] == pytest.approx(1.0, abs=0.01)
+    t_eg = 40e-9 + 0.55 * 20e-9 + 2e-9
+    assert report["cycles"][0]["t_eg"] == pytest.approx(t_eg, abs=0.2e-9)
+    assert report["read_share"] == pytest.approx((t_eg - 40e-9) / t_eg, abs=0.01)
+
+
+def test_eventgen_read_back_must_alternate():
+    time, go, stop, rbit, bl, blb, wl, rdd = eventgen_waves()
+    found = measure.conversions(time, go - 0.5, stop - 0.5, 0.0)
+    report = measure.eventgen_cycles(time, 1.0, found, 1.0 - rbit, bl, blb, wl, rdd)
+    assert len(report["errors"]) == 3
+
+
+def test_eventgen_missing_trip_fails():
+    time, go, stop, rbit, bl, blb, wl, rdd = eventgen_waves()
+    found = measure.conversions(time, go - 0.5, stop - 0.5, 0.0)
+    report = measure.eventgen_cycles(time, 1.0, found, rbit, bl, blb, wl, np.zeros_like(rdd))
+    assert any("never tripped" in line for line in report["errors"])
+
+
+def test_reset_settled_time_and_dip():
+    time = np.linspace(0, 100e-9, 1001)
+    released = 10e-9
+    wl = np.where(time < 15e-9, 1.0, 0.0)
+    wen = np.where(time < 12e-9, 1.0, 0.0)
+    bl = np.clip((time - 15e-9) / 10e-9, 0, 1)
+    blb = np.ones_like(time)
+    q = np.zeros_like(time)
+    qb = np.where((time > 11e-9) & (time < 13e-9), 0.7, 1.0)
+    result = measure.reset_settled(time, 1.0, released, 90e-9, bl, blb, q, qb, wl, wen)
+    assert result["settled"] == pytest.approx(14e-9, abs=0.2e-9)
+    assert result["dip"] == pytest.approx(0.7)
+    with pytest.raises(MeasureError):
+        measure.reset_settled(time, 1.0, released, 20e-9, bl, blb, q, qb, wl, wen)
+
+
+# reset recovery
+
+def recovery_waves(second_code, done_in_reset=False):
+    """Reference conversion with code 5 of 10 taps, a reset from 300 to 500 ns,
+    and a conversion after it with second_code taps set."""
+    time = np.arange(0, 800e-9, 0.5e-9)
+    start = np.where(((time > 50e-9) & (time < 150e-9)) | ((time > 290e-9) & (time < 700e-9)), 1.0, 0.0)
+    done = np.where(((time > 80e-9) & (time < 200e-9)) | ((time > 540e-9) & (time < 750e-9)), 1.0, 0.0)
+    if done_in_reset:
+        done[(time > 350e-9) & (time < 360e-9)] = 1.0
+    rbit = np.where(time > 540e-9, 1.0, 0.0)
+    waves = {"time": time, "v(start)": start, "v(done)": done, "v(rbit)": rbit}
+    for i in range(10):
+        first = (time > 70e-9) & (time < 200e-9) & (i < 5)
+        second = (time > 530e-9) & (time < 750e-9) & (i < second_code)
+        waves[f"v(therm{i})"] = np.where(first | second, 1.0, 0.0)
+    return waves
+
+
+def test_recovery_same_code_passes():
+    errors, codes = measure.recovery_errors(recovery_waves(5), 1.0, 300e-9, 500e-9)
+    assert errors == [] and codes == [5, 5]
+
+
+@pytest.mark.parametrize("code", [3, 7])
+def test_recovery_code_moved_fails(code):
+    errors, codes = measure.recovery_errors(recovery_waves(code), 1.0, 300e-9, 500e-9)
+    assert codes == [5, code]
+    assert any("after the reset" in line for line in errors)
+
+
+def test_recovery_done_during_reset_fails():
+    errors, _ = measure.recovery_errors(recovery_waves(5, done_in_reset=True), 1.0, 300e-9, 500e-9)
+    assert "done rose while rst_n was low" in errors

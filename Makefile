@@ -1,16 +1,37 @@
-# keeprail model targets
+# keeprail targets
 
 JOBS ?= 3
 PYTHON ?= python3
 SKIP_RAILS ?=
 
-.PHONY: setup generate demo sweeps table table-commit test
+.PHONY: help setup generate demo test sweeps table table-commit
 
-# corner, temperature and rail sweeps, outside CI
+# print this list
+help:
+	@echo "make TARGET, from the project's root:"
+	@awk '/^# / { text = substr($$0, 3); next } /^[a-z][a-z-]*:/ && text { sub(/:.*/, "", $$1); printf "  %-13s %s\n", $$1, text } { text = "" }' $(firstword $(MAKEFILE_LIST))
+
+# run the whole circuit at 0.6, 0.8, 0.9 and 1.2 V, typical corner (about 20 minutes)
+demo: setup
+	$(PYTHON) bench/demo.py
+
+# test the measurement code and scripts
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+# install the Python packages
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+# write the tap-plan netlists from ip/gen_taps.py
+generate:
+	$(PYTHON) ip/gen_taps.py
+
+# run the corner, temperature and rail sweeps, outside CI (about 25 minutes)
 sweeps:
 	$(PYTHON) model/sweeps.py --jobs $(JOBS) sweeps $(foreach v,$(SKIP_RAILS),--skip-rail $(v))
 
-# transfer table for the sign-off corners
+# build the transfer table for the sign-off corners in build/model
 table:
 	$(PYTHON) model/sweeps.py --jobs $(JOBS) table
 
@@ -20,18 +41,3 @@ build/model/transfer.csv:
 # copy the built table over the committed one
 table-commit: build/model/transfer.csv
 	$(PYTHON) model/sweeps.py commit
-
-# python packages
-setup:
-	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
-
-# tap-plan netlists
-generate:
-	$(PYTHON) ip/gen_taps.py
-
-# whole circuit converting at 0.6, 0.8, 0.9 and 1.2 V, typical corner
-demo: setup
-	signoff sim signoff/keeprail.toml convert --corner tt
-
-test: setup
-	$(PYTHON) -m pytest -q tests

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """keeprail conversion demo"""
 import argparse
+import os
 import pathlib
 import re
+import signal
 import subprocess
 import sys
 import threading
@@ -119,6 +121,8 @@ def phase(folder):
     if (folder / f"{BENCH}.raw").exists():
         return "writing the waveforms"
     text = log.read_text(errors="replace")
+    # ngspice prints the simulated time only when norefvalue is unset, and
+    # signoff sets it, so a signoff run shows the transient as one step.
     reached = re.findall(r"Reference value\s*:\s*(\S+)", text)
     if reached:
         return f"ngspice at {float(reached[-1]) * 1e9:.0f} ns"
@@ -132,7 +136,8 @@ def run(corner, out, every):
     folder = ROOT / out / "spec" / BENCH / corner
     print("demo: " + " ".join(command), flush=True)
     try:
-        process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                   start_new_session=True)
     except FileNotFoundError:
         return None, "signoff is not on the PATH\n"
     lines = []
@@ -140,7 +145,7 @@ def run(corner, out, every):
     reader.start()
     began = time.monotonic()
     try:
-        # report the run folder every interval
+        # report progress every interval
         while True:
             try:
                 process.wait(timeout=every)
@@ -149,8 +154,10 @@ def run(corner, out, every):
                 minutes, seconds = divmod(int(time.monotonic() - began), 60)
                 print(f"demo: {minutes}:{seconds:02d} {phase(folder)}", flush=True)
     finally:
+        # End signoff and its ngspice together, since a stopped demo would
+        # otherwise leave the simulation running on its own.
         if process.poll() is None:
-            process.terminate()
+            os.killpg(process.pid, signal.SIGTERM)
             process.wait()
     reader.join()
     minutes, seconds = divmod(int(time.monotonic() - began), 60)
@@ -165,7 +172,11 @@ def main():
     parser.add_argument("--every", type=float, default=30, help="seconds between progress lines")
     args = parser.parse_args()
 
-    code, output = run(args.corner, args.out, args.every)
+    try:
+        code, output = run(args.corner, args.out, args.every)
+    except KeyboardInterrupt:
+        print("demo: stopped, and signoff sim with it", flush=True)
+        sys.exit(130)
     figures, rows, faults, notes = read_output(output, args.corner)
     status, reason = outcome(code, figures, faults)
 

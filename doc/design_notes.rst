@@ -238,3 +238,13 @@ Conversion bench saw a start during the ramp
 
 Conversion counting took the next conversion's done
    The first conversion counter paired a start with the first done edge after it, so a missing done was hidden by the next conversion's edge. The test with a dropped done found it; done edges must now fall before the next start.
+
+Read detector lags the bitline at low rail
+   The first read detector (0.3 um pMOS against a 1.2 um nMOS) let the falling bitline reach 0.069 V at tt, 0.6 V before rdd rose, so every read swung the bitline nearly to ground. A balanced inverter alone did not help: near 0.6 V both of its devices are close to threshold, the static trip lies at 0.48 to 0.58 vdd, but the output needs several ns to charge its load while the bitline falls about 25 mV/ns, and the trip seen by the controller was still 0.17 vdd. The read inverters now have a 4.8 um pMOS and a 1.2 um nMOS, and the word line is dropped by a driver gate (``kr_wldrv``) one stage after them instead of six. The read ends at 0.26 vdd at tt, 0.6 V, 0.13 vdd at ss_cold, 0.6 V, and 0.39 to 0.45 vdd at 1.32 V (``signoff sim signoff/eventgen.toml eventgen`` at each corner). The 0.4 to 0.5 vdd aim is met at 1.32 V only.
+
+Start held high through a reset
+   With start high while rst_n rose, the first run of the reset recovery bench gave code 16 against 23 and read back 0. The start tree launched go at once, the write detector saw the cell still holding the reset data, and the write and restore were skipped. The event generator now raises ``ready`` once reset has ended with the enable low and both bitlines restored, and the start tree waits for it. The same bench then gave code 23 before and after the reset (``signoff sim signoff/keeprail.toml recover --corner tt``).
+
+Output loads wired backwards
+   The first output loads put each pin on the output of the kit's inv_1, whose port order starts with its output (Y A VDD VSS), so every load fought its pin. The idle bench at ff_hot showed it as 85 uA drawn by the event generator, whose rbit driver held rbit at 0.91 V against the load. The loads now take the pin on A.
+

@@ -126,3 +126,73 @@ Second review of the plan
      - moderate
      - No header switch is used; the idle row is measured without one.
      - idle at ff_hot, 1.32 V, 85 C (``idle_current``).
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was read netlist by netlist and measured at block level at tt and at ss, -40 C. Its findings and their fixes are below. Figures name the run that made them: ``signoff sim signoff/eventgen.toml eventgen`` for the event generator's bench, ``signoff sim signoff/keeprail.toml BENCH`` for the whole circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 25 8 25 17
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Write data changes on reset release while the word line and enable are on
+     - tt, 0.6 V: blb pulled to 0.29 V and qb dipped to 0.55 V when rst_n rose. ss, -40 C: precharge came on only after go.
+     - serious
+     - The write data is held at 0 until the control's ``ready`` is set, which needs rst_n high, the enable low and both bitlines above the restore trip. The start tree launches go and line_in only after ``ready``. The least time from rst_n rising to start rising is 150 ns; ``ready`` comes 82 ns after rst_n at ss_cold, 0.6 V. The high side of the cell now stays above 0.98 vdd through the release.
+     - The event generator's bench (``eg_function``) prints ``release_dip_vdd``, ``release_ns`` and ``ready_ns`` at every corner. func and convert start their first conversion 150 ns after rst_n rises.
+   * - C2
+     - The read detector trips near ground
+     - The falling bitline was at 0.069 V (0.11 vdd) at tt, 0.6 V when rdd crossed half rail.
+     - serious
+     - Wider read inverters with a strong pMOS (1.2 um nMOS, 4.8 um pMOS) and a word-line driver that drops the word line one gate after the read inverter in the read phase. The read now ends at 0.39 to 0.45 vdd at 1.32 V and 0.26 vdd at tt, 0.6 V, but only at 0.13 vdd at ss_cold, 0.6 V. Near 0.6 V every device sits near threshold and the read inverter lags the bitline by several ns, so the target band of 0.4 to 0.5 vdd is missed at low rail. See the design notes.
+     - The event generator's bench prints ``trip_min_vdd`` and ``cut_min_vdd`` at every corner. Listed in ``signoff/pending`` as ``read-trip`` for 0.6 V.
+   * - C3
+     - Outputs and inner wires unloaded
+     - No bench loaded therm or rbit, and the inverting latch had its storage node on the pin.
+     - serious
+     - Each capture latch drives its pin through its own inverter. Every output (therm, done, rbit) drives a kit inv_1 and 10 fF of wire in every whole-circuit bench (``bench/keeprail_dut.inc``). The wires between the event generator's control and core carry estimates stated in ``ip/eventgen.sp``; the core itself is drawn and extracted.
+     - Every whole-circuit bench.
+   * - C4
+     - Code read late
+     - func and convert sampled therm halfway through done.
+     - moderate
+     - The code is sampled 40 ns after done rises (two node clocks, the encoder's synchroniser). The node model lowers start 60 ns after done rises, and a done that falls before the sample is an error. convert prints the bubbles at each rail and ``t_settle_ns``, the latest therm edge after done.
+     - func and convert; ``tests/test_measure.py``.
+   * - C5
+     - The table's line is not the product line
+     - The sweeps timed a line with a latch on every stage.
+     - moderate
+     - The sweeps time tapped and untapped stages apart and count along the real tap plan.
+     - ``make table``, ``tests/test_sweeps.py``.
+   * - C6
+     - mean_step met by one code
+     - ff_hot read 27.3 mV from 11 codes.
+     - moderate
+     - Not fixed yet. The tap plan follows the line chosen from the attempts in the design notes.
+     - convert at every corner (``mean_step``).
+   * - C7
+     - Comments that contradict measurements
+     - "write well under a fifth of the read", "trip near 0.4 vdd", "restore a small share" and others.
+     - minor
+     - Those comments were removed or rewritten to what the benches show.
+     - Reading the netlists.
+   * - C8
+     - Reset inside a conversion with start held high
+     - Not simulated before. The first run of the new bench, before ``ready`` was added, gave code 16 after the reset against 23 before it, and read back 0: the write was skipped because the cell still held the reset data.
+     - serious
+     - ``ready`` (see C1) holds the launch until the event generator has left reset.
+     - The reset recovery bench (``reset_recovery``, tt).
+   * - C9
+     - The main job fails as a new user meets it
+     - ``make demo`` ran 27 minutes with no output and ended in a make error.
+     - moderate
+     - ``make`` prints the targets. ``make demo`` prints progress and ends with a table of rail and code, and exits 0 when the circuit converts.
+     - Running the README's two commands on a clean clone.

@@ -145,7 +145,7 @@ def top(taps):
 def dut(taps):
     therm = " ".join(f"therm{i}" for i in range(len(taps)))
     names = " ".join(f"v(therm{i})" for i in range(len(taps)))
-    loads = "".join(f"xlt{i} therm{i} therm{i}_load vdd 0 sg13g2_inv_1\ncwt{i} therm{i} 0 10f\n"
+    loads = "".join(f"xlt{i} therm{i}_load therm{i} vdd 0 sg13g2_inv_1\ncwt{i} therm{i} 0 10f\n"
                     for i in range(len(taps)))
     return (STAMP + "* keeprail instance and thermometer probes for the testbenches\n"
             + f"* {len(taps)} taps at stages " + " ".join(map(str, taps)) + "\n"
@@ -154,8 +154,8 @@ def dut(taps):
             + "\n* output loads\n"
             + "* Each output drives one kit cell input and about 50 um of wire to the\n"
             + "* encoder, taken as 10 fF; the kit's inv_1 stands in for the encoder's flop.\n"
-            + "xldone done done_load vdd 0 sg13g2_inv_1\ncwdone done 0 10f\n"
-            + "xlrbit rbit rbit_load vdd 0 sg13g2_inv_1\ncwrbit rbit 0 10f\n"
+            + "xldone done_load done vdd 0 sg13g2_inv_1\ncwdone done 0 10f\n"
+            + "xlrbit rbit_load rbit vdd 0 sg13g2_inv_1\ncwrbit rbit 0 10f\n"
             + loads
             + f".save {names}\n")
 

@@ -180,13 +180,14 @@ def main():
     figures, rows, faults, notes = read_output(output, args.corner)
     status, reason = outcome(code, figures, faults)
 
-    # print the tables
-    report = [f"keeprail {BENCH} at {args.corner}", "", table(figures, rows, spec_figures(CONFIG))]
-    if rows:
-        report += ["", verdicts(rows)]
-    report += ["", *notes, f"demo: {reason}", f"demo: logs and tables in {args.out}/spec"]
-    if status:
-        report[2:2] = ["signoff sim printed:", output.rstrip(), ""]
+    # print the tables, or what signoff printed when there is no figure
+    report = [f"keeprail {BENCH} at {args.corner}", ""]
+    if figures:
+        report += [table(figures, rows, spec_figures(CONFIG)), ""]
+        report += [verdicts(rows), ""] if rows else []
+    else:
+        report += ["signoff sim printed:", output.rstrip(), ""]
+    report += [*notes, f"demo: {reason}", f"demo: logs and tables in {args.out}"]
     print("\n".join(report), flush=True)
 
     # keep the output beside signoff's own

@@ -2,6 +2,8 @@
 import pathlib
 import sys
 
+import pytest
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 
@@ -77,3 +79,22 @@ def test_phase_follows_the_run_folder(tmp_path):
     assert demo.phase(tmp_path) == "writing the waveforms"
     (tmp_path / "post.log").write_text("")
     assert demo.phase(tmp_path) == "measuring the waveforms"
+
+
+# whole script on recorded output
+
+@pytest.mark.parametrize("name, code, status, shown", [
+    ("demo_converted.txt", 1, 0, "7.11 pJ (missed)"),
+    ("demo_post_failed.txt", 1, 1, "signoff sim printed:"),
+    ("demo_code_none.txt", 0, 1, "demo: no code at 1.2 V"),
+])
+def test_script_exit_and_report(monkeypatch, capsys, tmp_path, name, code, status, shown):
+    output = (CASES / name).read_text()
+    monkeypatch.setattr(demo, "run", lambda corner, out, every: (code, output))
+    monkeypatch.setattr(sys, "argv", ["demo.py", "--out", str(tmp_path)])
+    with pytest.raises(SystemExit) as stop:
+        demo.main()
+    assert stop.value.code == status
+    printed = capsys.readouterr().out
+    assert shown in printed
+    assert shown in (tmp_path / "demo.log").read_text()

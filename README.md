@@ -3,26 +3,111 @@
 keeprail is a reference-free supply monitor for IHP SG13G2. It turns the rail of an energy-harvesting sensor node (0.6 to 1.32 V, -40 to 85 C) into a thermometer code without a bandgap or a comparator. A start edge launches a self-timed 6T cell and an sg13_lv inverter line together. The cell's completion arrives after a bitline has discharged through its access and pull-down stack, and a bank of latches records how far the start edge has run down the line by then. The stack slows faster than the long-channel line as the rail falls, so the code falls as the rail rises. Every block runs from the monitored rail.
 
 ```
- rail (vdd) powers every block
- start -->[start tree]--go------->[event generator]--stop-->[stop tree]--clk[12]-->[capture bank]--therm[61]
- rst_n         |                   6T cell, precharge,            |                   ^
-               |                   driver, SI control             | done              | tap[61]
-               +--line_in-->[delay line: 180 stages, 61 taps]--tail+-------------------+
+                               rail (vdd) powers every block
+
+ rst_n ---------+-------------------------------+------------------------------+
+                |                               |                              |
+                v                               v                              v
+          +------------+     go      +-------------------------+  stop  +-----------+
+ start -->| start tree |------------>| event generator         |------->| stop tree |--> done
+          |            |<------------| (core and control)      |        |           |
+          +------------+    ready    +-------------------------+        +-----------+
+                |                                |                        ^       |
+                | line_in                        +--> rbit           tail |       | clk, clkb
+                v                                                         |       | (12 pairs)
+          +---------------------------------------------------------+     |       v
+          | delay line: 180 stages                                  |-----+  +--------------+
+          +---------------------------------------------------------+        | capture bank |--> therm[60:0]
+              |tap0   |tap1   ...   |tap24     |tap25   ...   |tap60         | (61 latches) |
+              +-------+-------------+----------+--------------+------------->|              |
+                                   tap[60:0]                                 +--------------+
 ```
 
-The transistor blocks are hand-written ngspice netlists in `ip/`. The tap plan (stages, tap positions and latch polarity) lives in `ip/gen_taps.py`, which writes `ip/delay_line.sp`, `ip/capture_bank.sp`, `ip/keeprail.sp` and `bench/keeprail_dut.inc`. The thermometer-to-binary encoder, the Python model and the event generator's layout are not built yet; `signoff/pending` lists them.
+The start tree launches go and line_in together, once the event generator has signalled ready after reset. The event generator writes the cell, restores the bitlines and reads the cell back, and its stop marks the end of the read. The delay line has 180 stages and 61 taps. The taps sit at every stage from 6 to 30 (tap0 to tap24) and then each about 5 % further along the line than the one before, up to tap60 at stage 177. The stop tree turns stop into 12 clock pairs that close the capture bank's latches, and raises done. rst_n goes to the start tree, the event generator and the stop tree.
+
+The code is the number of therm bits set, and it falls as the rail rises.
+
+## Files
+
+The transistor blocks are hand-written ngspice netlists. The tap plan (stages, tap positions and latch polarity) lives in `ip/gen_taps.py`, which writes the files marked as generated below. The thermometer-to-binary encoder, the Python model and the event generator's layout are not built yet, and `signoff/pending` lists them.
+
+| File | Contains |
+|---|---|
+| `ip/keeprail.sp` | Top level (generated) |
+| `ip/start_tree.sp` | Start tree, which gates start with rst_n and ready and drives go and line_in |
+| `ip/eventgen.sp` | Event generator, which wraps its core and its controller with the wires between them |
+| `ip/eg_core.sp` | Event generator's analog core, the part that is drawn: 6T cell, weak pull-ups, bitline capacitors, precharge, write driver and the detectors' input stages |
+| `ip/eg_control.sp` | Event generator's controller: write, restore and read phases, ready and the read-back latch behind rbit |
+| `ip/delay_line.sp` | Delay line (generated) |
+| `ip/stop_tree.sp` | Stop tree and done logic |
+| `ip/capture_bank.sp` | Capture latches (generated) |
+| `ip/gates.sp` | Gates shared by the blocks |
+| `bench/*.sp` | Testbenches, with the instance and probes in `bench/keeprail_dut.inc` (generated) |
+| `bench/post.py`, `bench/measure.py` | Figures that the testbenches print |
+| `bench/demo.py` | Demo run behind `make demo` |
+| `signoff/` | Sign-off configurations, limits and the pending list |
+| `model/` | Sweeps and the transfer table |
+| `tests/` | Tests of the measurement code and scripts |
 
 ## Ports
+
+The subcircuit's pins are, in this order:
+
+```
+.subckt keeprail start rst_n done rbit
++ therm0 therm1 ... therm60
++ vdd_start vdd_eg vdd_line vdd_stop vdd_cap vss
+```
+
+`bench/keeprail_dut.inc` holds a complete instance with every therm pin.
 
 | Port | Direction | Function |
 |---|---|---|
 | vdd_start, vdd_eg, vdd_line, vdd_stop, vdd_cap | supply | The monitored rail, one pin a block so that each can be metered. Join them in the integration. |
 | vss | supply | Ground. |
-| rst_n | input | Low forces idle, writes 0 into the cell, clears rbit and holds go and line_in low, so the line empties. Hold it low while the rail ramps and for at least 600 ns after the rail is up, so that the line flushes what power-up left in it. To recover a stalled conversion, hold it low for at least 600 ns; start may stay high. |
-| start | input | Rising edge starts a conversion. Raise it only while done is low, keep it high until the code has been taken, then lower it. |
-| done | output | Rises when therm is captured. Falls only after start has fallen, the event generator has returned to idle and the start edge has left the line's tail, so the next conversion always starts on an empty line. |
+| rst_n | input | Low forces idle, writes 0 into the cell, clears rbit and holds go and line_in low, so the line empties. |
+| start | input | Rising edge starts a conversion. |
+| done | output | High while therm holds a captured code. |
 | rbit | output | Value read back in the last conversion. The next write stores its inverse. |
 | therm[60:0] | output | Bit i is high when the start edge had passed tap i at capture. Held while done is high. |
+
+## Conversion protocol
+
+1. Hold rst_n low while the rail ramps and for at least 600 ns after the rail is up, so that the line flushes what power-up left in it.
+2. Raise start at least 150 ns after rst_n has risen, and only while done is low.
+3. done rises when therm has been captured. Take the code, which is the number of therm bits set.
+4. Keep start high until the code has been taken, then lower it.
+5. done falls only after start has fallen, the event generator has returned to idle and the start edge has left the line's tail, so the next conversion always starts on an empty line.
+
+To recover a stalled conversion, hold rst_n low for at least 600 ns. start may stay high meanwhile, because the start tree holds go and line_in low while rst_n is low.
+
+## Getting started
+
+You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 or later and `signoff`, the project's sign-off command. A bare `make` lists the targets and runs nothing.
+
+To install the Python packages and pass the tests of the measurement code and scripts (a few seconds):
+
+```
+make test
+```
+
+To run the whole circuit at the typical corner, converting at 0.6, 0.8, 0.9 and 1.2 V:
+
+```
+make demo
+```
+
+The demo runs the convert testbench through `signoff sim` on one core and takes 18 to 23 minutes. Every 30 s it prints the time so far and the step that the run has reached. At the end it prints a table of rail and code, with the conversion time and the energy where the testbench prints them, followed by signoff's verdict on each row. A figure that misses its limit is marked `missed` and does not stop the demo. The demo exits with 0 when the circuit converted at every rail, and with 1 when the run failed or gave no code at a rail. `python3 bench/demo.py --corner ff_hot` runs it at another corner of `signoff/keeprail.limits.toml`.
+
+The demo leaves its results in `build/demo`:
+
+| Path | Contains |
+|---|---|
+| `build/demo/demo.log` | Everything that `signoff sim` printed, and the demo's tables |
+| `build/demo/spec/table.md` | Table of the rows that the convert testbench judges |
+| `build/demo/spec/convert/tt/` | The deck (`run.sp`), the ngspice log (`run.log`), the waveforms (`convert.raw`) and the figures (`post.log`) |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`. `bash .ci/run` does what CI does: it installs its packages, regenerates the netlists and the transfer table, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs `make test`.
 
 ## Results
 
@@ -43,33 +128,19 @@ All figures are from the schematic (the event generator is not drawn yet), with 
 | Error after trim, 0.6 to 1.0 V | at most 60 mV | model | not built | pending |
 | Encoder, model agreement, flow | | | not built | pending |
 
-## Getting started
-
-You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
-
-To install the Python packages and run the whole circuit at the typical corner, converting at 0.6, 0.8, 0.9 and 1.2 V and printing each rail and code:
-
-```
-make demo
-```
-
-To install the packages and pass the tests of the measurement code:
-
-```
-make test
-```
-
-`bash .ci/run` does what CI does: it installs its packages, regenerates the netlists and the transfer table, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs `make test`.
-
 ## Other targets
 
 | Target | Does |
 |---|---|
+| `make help` | Lists the targets, as a bare `make` does. |
+| `make setup` | Installs the Python packages. |
 | `make generate` | Rewrites the tap-plan netlists from `ip/gen_taps.py`. |
 | `make table` | Rebuilds the five-corner transfer table in `build/model/transfer.csv` (`make table-commit` copies it to `model/transfer.csv`). |
-| `make sweeps` | Runs the block sweeps behind `doc/design_notes.rst` (about 25 minutes, outside CI). |
+| `make sweeps` | Runs the block sweeps behind the design notes (about 25 minutes, outside CI). |
 
 ## Documents
 
-- `doc/design_notes.rst`: sizing, sweep tables and every design failure with its cause and fix.
-- `doc/design_review.rst`: the findings of the plan's review and the run that covers each.
+| Document | Covers |
+|---|---|
+| keeprail design notes (`doc/design_notes.rst`) | Sizing, sweep tables and every design failure with its cause and fix |
+| keeprail design review (`doc/design_review.rst`) | The findings of the plan's review and the run that covers each |

@@ -29,7 +29,7 @@ The code is the number of therm bits set, and it falls as the rail rises.
 
 ## Files
 
-The transistor blocks are hand-written ngspice netlists. The tap plan (stages, tap positions and latch polarity) lives in `ip/gen_taps.py`, which writes the files marked as generated below. The thermometer-to-binary encoder, the Python model and the event generator's layout are not built yet, and `signoff/pending` lists them.
+The transistor blocks are hand-written ngspice netlists. The tap plan (stages, tap positions and latch polarity) lives in `ip/gen_taps.py`, which writes the files marked as generated below. The event generator's analog core is also drawn, by `layout/eventgen.py`. The thermometer-to-binary encoder and the Python model are not built yet, and `signoff/pending` lists them.
 
 | File | Contains |
 |---|---|
@@ -42,6 +42,7 @@ The transistor blocks are hand-written ngspice netlists. The tap plan (stages, t
 | `ip/stop_tree.sp` | Stop tree and done logic |
 | `ip/capture_bank.sp` | Capture latches (generated) |
 | `ip/gates.sp` | Gates shared by the blocks |
+| `layout/eventgen.py` | Layout of the event generator's analog core, written to `build/gds/eg_core.gds` (`--png` also writes `doc/eg_core_layout.png`) |
 | `bench/*.sp` | Testbenches, with the instance and probes in `bench/keeprail_dut.inc` (generated) |
 | `bench/post.py`, `bench/measure.py` | Figures that the testbenches print |
 | `bench/demo.py` | Demo run behind `make demo` |

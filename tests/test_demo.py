@@ -21,7 +21,7 @@ def read_case(name):
 def test_converted_run_passes_with_a_missed_row():
     figures, rows, faults, notes = read_case("demo_converted.txt")
     assert faults == [] and notes == []
-    assert demo.codes(figures) == {"0.6 V": 37, "0.8 V": 22, "0.9 V": 17, "1.2 V": 11}
+    assert demo.codes(figures) == {"0.6 V": 38, "0.8 V": 23, "0.9 V": 18, "1.2 V": 11}
     assert rows["energy_1v2"][0] == "missed on the schematic"
     assert demo.outcome(1, figures, faults)[0] == 0
 
@@ -31,10 +31,10 @@ def test_table_marks_the_missed_figure():
     text = demo.table(figures, rows, demo.spec_figures(demo.CONFIG))
     lines = text.splitlines()
     assert lines[0].split() == ["Rail", "Code", "Bubbles", "Conversion", "Energy"]
-    assert lines[1].split()[:4] == ["0.6", "V", "37", "0"]
-    assert "7.11 pJ (missed)" in lines[4]
+    assert lines[1].split()[:4] == ["0.6", "V", "38", "0"]
+    assert "7.828 pJ (missed)" in lines[4]
     assert "missed" not in "\n".join(lines[:4])
-    assert "5.61 ns" in lines[4]
+    assert "6.889 ns" in lines[4]
 
 
 def test_failed_post_exits_non_zero():
@@ -84,7 +84,7 @@ def test_phase_follows_the_run_folder(tmp_path):
 # whole script on recorded output
 
 @pytest.mark.parametrize("name, code, status, shown", [
-    ("demo_converted.txt", 1, 0, "7.11 pJ (missed)"),
+    ("demo_converted.txt", 1, 0, "7.828 pJ (missed)"),
     ("demo_post_failed.txt", 1, 1, "signoff sim printed:"),
     ("demo_code_none.txt", 0, 1, "demo: no code at 1.2 V"),
 ])

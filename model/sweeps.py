@@ -43,7 +43,7 @@ TABLE_RAILS = tuple(round(0.45 + 0.05 * k, 2) for k in range(8))
 LINE_STAGES = 12
 TIMED_STAGES = range(4, 11)
 METERED_STAGES = range(5, 9)
-GO_RISE = 50e-9
+GO_RISE = 170e-9
 RUN_TIMEOUT = 3600
 TRIES = 3
 
@@ -88,6 +88,10 @@ class RunError(Exception):
 
 
 class MeasureError(RunError):
+    pass
+
+
+class StepError(RunError):
     pass
 
 
@@ -148,30 +152,43 @@ def require(values, failed, names, where):
 
 # run one deck
 
-def run_deck(folder, deck, where):
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
-    (folder / "run.sp").write_text(deck)
-    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
-    start = time.monotonic()
+def reusable(folder, deck):
+    """A finished run of the same deck; the included ip/ files are not compared."""
     try:
-        with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as err:
-            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, stdin=subprocess.DEVNULL,
-                                  stdout=log, stderr=err, timeout=RUN_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise RunError(f"{where}: ngspice ran past {RUN_TIMEOUT} s, see {folder}")
-    except FileNotFoundError:
-        raise RunError(f"{where}: ngspice not found")
+        return ((folder / "run.sp").read_text() == deck and (folder / "run.rc").read_text().strip() == "0"
+                and not parse_log((folder / "run.log").read_text(errors="replace"))[2])
+    except OSError:
+        return False
+
+
+def run_deck(folder, deck, where, reuse=False):
+    start = time.monotonic()
+    if not (reuse and reusable(folder, deck)):
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+        shutil.copy(SPICEINIT, folder / ".spiceinit")
+        (folder / "run.sp").write_text(deck)
+        env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
+        try:
+            with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as err:
+                done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, stdin=subprocess.DEVNULL,
+                                      stdout=log, stderr=err, timeout=RUN_TIMEOUT)
+        except subprocess.TimeoutExpired:
+            raise RunError(f"{where}: ngspice ran past {RUN_TIMEOUT} s, see {folder}")
+        except FileNotFoundError:
+            raise RunError(f"{where}: ngspice not found")
+        (folder / "run.rc").write_text(f"{done.returncode}\n")
     seconds = time.monotonic() - start
     text = (folder / "run.log").read_text(errors="replace")
     values, failed, errors = parse_log(text)
     errors += parse_log((folder / "run.err").read_text(errors="replace"))[2]
-    if done.returncode != 0:
-        errors.append(f"ngspice exit status {done.returncode}")
+    returncode = int((folder / "run.rc").read_text())
+    if returncode != 0:
+        errors.append(f"ngspice exit status {returncode}")
     if errors:
-        raise RunError(f"{where}: " + "; ".join(errors[:3]) + f" (see {folder})")
+        error = StepError if any("timestep too small" in e.lower() for e in errors) else RunError
+        raise error(f"{where}: " + "; ".join(errors[:3]) + f" (see {folder})")
     return values, failed, seconds
 
 
@@ -230,11 +247,12 @@ def eg_deck(corner, vdd, wait, rest, step, eventgen=IP / "eventgen.sp"):
         + f"vgo go_in 0 pwl({go_pwl})\n"
         + "xbrst rst_n rst_in vdd 0 sg13g2_buf_1\n"
         + "xbgo go go_in vdd 0 sg13g2_buf_1\n"
-        + "x1 go rst_n stop rbit vdd 0 eventgen\n"
+        + "x1 go rst_n stop rbit ready vdd 0 eventgen\n"
         + "\n"
         + ".control\n"
         + "set num_threads=1\n"
         + f"tran {spice_time(step)} {spice_time(end)}\n"
+        + f"meas tran ready1 when v(ready)={half} rise=1\n"
         + f"meas tran go1 when v(go)={half} rise=1\n"
         + f"meas tran stop1 when v(stop)={half} rise=1\n"
         + f"meas tran gofall when v(go)={half} fall=1\n"
@@ -267,6 +285,9 @@ def eg_result(values, failed, vdd, where):
             raise MeasureError(f"{where}: measure {name} failed, stop did not toggle inside the run")
     (go1, stop1, gofall, stopfall, go2, stop2, gofall2, stopfall2, read2, bl2, blb2, rail2, rbit1, rbit2,
      qsup2) = require(values, failed, EG_MEASURES, where)
+    ready1 = require(values, failed, ("ready1",), where)[0]
+    if not ready1 < go1:
+        raise RunError(f"{where}: ready rose at {ready1:.4g} s, after the first go")
     if not go1 < stop1 < gofall:
         raise MeasureError(f"{where}: stop rose at {stop1:.4g} s, outside the first go pulse")
     if not gofall < stopfall < go2:
@@ -313,6 +334,7 @@ def line_deck(corner, vdd, window, step, stage=IP / "delay_line.sp"):
         "\n",
         f"vsup sup 0 {vdd}\n",
         "rsup sup vdd 10\n",
+        "cdec vdd 0 100p\n",
         "vmt vdd vdd_t 0\n",
         "vmu vdd vdd_u 0\n",
         "vml vdd vdd_l 0\n",
@@ -366,9 +388,11 @@ def line_result(values, failed, vdd, where):
     measured = dict(zip(LINE_MEASURES, require(values, failed, LINE_MEASURES, where)))
     result = {}
     for chain, name in (("t", "tapped"), ("u", "untapped")):
-        times = [measured[f"{chain}{k}"] for k in TIMED_STAGES]
+        times = np.array([measured[f"{chain}{k}"] for k in TIMED_STAGES])
         delays = np.diff(times)
-        if not np.all(delays > 0):
+        # One edge of a skewed stage can cross half rail before its input
+        # does, so only pairs of stages must be in order.
+        if not np.all(times[2:] > times[:-2]):
             raise RunError(f"{where}: the {name} chain switched out of order")
         # The pulse rises into stage 1, so odd stages drive a falling output.
         outputs = list(TIMED_STAGES)[1:]
@@ -429,6 +453,7 @@ class Job:
     label: str = ""
     deck_file: pathlib.Path = None
     stage_scale: float = 1.0
+    reuse: bool = False
 
     @property
     def key(self):
@@ -448,17 +473,18 @@ def simulate(job):
             if job.kind == "eg":
                 deck = eg_deck(job.corner, job.vdd, 2 * guess * scale, 0.5 * guess * scale, guess / EG_STEPS,
                                job.deck_file or IP / "eventgen.sp")
-                values, failed, spent = run_deck(folder, deck, where)
+                values, failed, spent = run_deck(folder, deck, where, job.reuse)
                 seconds += spent
                 result = eg_result(values, failed, job.vdd, where)
             else:
+                # Retries run longer and, after a time step too small, also finer.
                 stage = guess_t_stage(job.corner, job.vdd) * job.stage_scale
-                deck = line_deck(job.corner, job.vdd, 4 * LINE_STAGES * stage * scale, stage / LINE_STEPS,
-                                 job.deck_file or IP / "delay_line.sp")
-                values, failed, spent = run_deck(folder, deck, where)
+                deck = line_deck(job.corner, job.vdd, 4 * LINE_STAGES * stage * scale,
+                                 stage / LINE_STEPS / 2 ** attempt, job.deck_file or IP / "delay_line.sp")
+                values, failed, spent = run_deck(folder, deck, where, job.reuse)
                 seconds += spent
                 result = line_result(values, failed, job.vdd, where)
-        except MeasureError:
+        except (MeasureError, StepError):
             if attempt == TRIES - 1:
                 raise
             continue

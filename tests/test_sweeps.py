@@ -38,9 +38,16 @@ def test_node_listing_is_not_a_measure():
 def test_eg_result_from_log():
     values, failed, _ = sweeps.parse_log(log("eg_return.log"))
     result = sweeps.eg_result(values, failed, 0.8, "case")
-    assert result["t_eg"] * 1e9 == pytest.approx(117.4494 - 98.79876, abs=1e-3)
-    assert result["e_eg"] * 1e12 == pytest.approx(1.64785 * 0.8)
+    assert result["t_eg"] * 1e9 == pytest.approx(237.5324 - 218.7987, abs=1e-3)
+    assert result["e_eg"] * 1e12 == pytest.approx(1.65785 * 0.8)
     assert 0 < result["read_share"] < 1
+
+
+def test_go_before_ready_is_an_error():
+    values, failed, _ = sweeps.parse_log(log("eg_return.log"))
+    values["ready1"] = values["go1"] + 1e-9
+    with pytest.raises(sweeps.RunError, match="ready"):
+        sweeps.eg_result(values, failed, 0.8, "case")
 
 
 def test_eg_return_phase_required():

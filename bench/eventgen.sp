@@ -13,7 +13,8 @@ cdec vdd 0 100p
 vrst rst_src 0 pwl(0 0 20n 0 20.5n {vdd})
 xbrst rst_n rst_src vdd 0 sg13g2_buf_1
 xbgo go go_src vdd 0 sg13g2_buf_1
-xeg go rst_n stop rbit ready vdd 0 eventgen
+vmeg vdd vdd_eg 0
+xeg go rst_n stop rbit ready vdd_eg 0 eventgen
 xlrb rbit_load rbit vdd 0 sg13g2_inv_1
 cwrb rbit 0 10f
 
@@ -45,6 +46,7 @@ rfin fin 0 1meg
 
 .save v(vdd) v(go) v(stop) v(rbit) v(rst_n) v(fin) v(ready)
 .save v(xeg.xcore.bl) v(xeg.xcore.blb) v(xeg.xcore.q) v(xeg.xcore.qb)
+.save i(vmeg)
 .save v(xeg.wl) v(xeg.wen) v(xeg.pre_n) v(xeg.xctl.rdd) v(xeg.xctl.b)
 .control
 set num_threads=1

@@ -198,6 +198,9 @@ def eventgen(folder):
         raise measure.MeasureError("ready never rose after reset")
     print(f"ready_ns = {(ready[0] - released) * 1e9:.4g}")
     print(f"release_dip_vdd = {release['dip']:.4g}")
+    if len(found) >= 2:
+        q = measure.charge(time, measure.signal(waves, "i(vmeg)"), found[-2]["start"], found[-1]["start"])
+        print(f"charge_cycle_pc = {q * 1e12:.4g}")
     for line in report["errors"]:
         print(f"miss: {line}")
     print(f"errors = {len(report['errors'])}")

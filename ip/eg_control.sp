@@ -22,8 +22,12 @@ xdw6 dw5 dw6 vdd vss kr_inv
 xdw7 dw6 dw7 vdd vss kr_inv
 xdw8 dw7 dw8 vdd vss kr_inv
 xdwi dw8 dw8_n vdd vss kr_inv
-* restored: trip, dwell and word line low; falls at once with the trip
-xrsd rs_n dw8_n wl rsd vdd vss kr_nor3
+* restored: trip, dwell and word line low, after a write; falls at once
+* with the trip or with a, so b can fall in the return phase while the
+* bitlines are already restored
+xrsd rs_n dw8_n wl rsd0 vdd vss kr_nor3
+xrsdi rsd0 rsd0_n vdd vss kr_inv
+xrsda rsd0_n a_n rsd vdd vss kr_nor2
 
 * read detector, either bitline low
 xrdo bli blbi rdd_n vdd vss kr_nor2
@@ -42,10 +46,12 @@ xai a a_n vdd vss kr_inv
 xwr go a_n wr_n vdd vss kr_nand2
 xsi stop_i stop_n vdd vss kr_inv
 xrd b stop_n rd_n vdd vss kr_nand2
-xbg b go bg_n vdd vss kr_nand2
+xbg b go stop_n bg_n vdd vss kr_nand3
 xrst rst_n rst vdd vss kr_inv
 
-* precharge on only in idle, restore and return, with wl seen low
+* precharge on in idle, restore, hold and return, with wl seen low
+* Restoring the bitlines as soon as stop rises keeps the read detectors out
+* of their crowbar region while the node holds go high.
 xpq1 wr_n bg_n pq1 vdd vss kr_nand2
 xpq2 pq1 rst wl pre_on vdd vss kr_nor3
 xpb1 pre_on pb1 vdd vss kr_inv

@@ -6,12 +6,14 @@ import pathlib
 HERE = pathlib.Path(__file__).resolve().parent
 
 # tap plan
-# Every stage from FIRST_TAP is tapped until the ratio first gains more than
-# one stage (stage 30), then taps follow the ratio up to the line's end.
-STAGES = 180
-FIRST_TAP = 6
-UNIT_TAPS = 25
-RATIO = 1.05
+# Every stage from FIRST_TAP to UNIT_TAPS is tapped, then taps follow the
+# ratio up to the line's end. The line runs 13 stages past the largest
+# block-sweep count (100 at sf, -40 C, 0.6 V), because the extracted core and
+# the stop tree add about 8 % to it.
+STAGES = 125
+FIRST_TAP = 27
+UNIT_TAPS = 61
+RATIO = 1.025
 LATCHES_PER_LEAF = 8
 LEAVES = 12
 
@@ -45,12 +47,13 @@ def pmos(name, d, g, s, w, l=0.13):
 def line_stage():
     return (
         "* line stage\n"
-        "* nMOS-limited: the wide pMOS makes the falling edge set the pair delay,\n"
-        "* so sf and fs move the line with the read stack. The long channel puts\n"
-        "* its threshold below the stack's, which gives the count its slope.\n"
+        "* A short, narrow nMOS gave the least error after trim of the three\n"
+        "* lines tried. The 2 x 2 um MIM sets the stage delay without adding\n"
+        "* gate area, so the line stays short enough to simulate whole.\n"
         ".subckt line_stage a y vdd vss\n"
-        + nmos("n", "y", "a", "vss", 0.30, 2.00)
+        + nmos("n", "y", "a", "vss", 0.15, 0.25)
         + pmos("p", "y", "a", "vdd", 0.60)
+        + "xload y vss cap_cmim w=2.00u l=2.00u\n"
         + ".ends line_stage\n"
     )
 

@@ -225,7 +225,8 @@ def spice_time(seconds):
 def eg_deck(corner, vdd, wait, rest, step, eventgen=IP / "eventgen.sp"):
     """Two conversions, each go high for wait and low for rest; the second is measured."""
     half = f"{vdd / 2:.6g}"
-    go1 = GO_RISE
+    # ready takes about one restore after reset, which is long at low rail
+    go1 = GO_RISE + wait
     fall1 = go1 + wait
     go2 = fall1 + rest
     fall2 = go2 + wait
@@ -287,7 +288,7 @@ def eg_result(values, failed, vdd, where):
      qsup2) = require(values, failed, EG_MEASURES, where)
     ready1 = require(values, failed, ("ready1",), where)[0]
     if not ready1 < go1:
-        raise RunError(f"{where}: ready rose at {ready1:.4g} s, after the first go")
+        raise MeasureError(f"{where}: ready rose at {ready1:.4g} s, after the first go")
     if not go1 < stop1 < gofall:
         raise MeasureError(f"{where}: stop rose at {stop1:.4g} s, outside the first go pulse")
     if not gofall < stopfall < go2:

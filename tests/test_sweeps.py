@@ -141,12 +141,13 @@ def test_count_along_synthetic_line(t_eg, stages, code, past):
 
 def test_count_along_built_tap_plan():
     uniform = dict.fromkeys(SYNTHETIC, 1.0)
-    assert sweeps.TAPS[:3] == (6, 7, 8) and 50 in sweeps.TAPS and 49 not in sweeps.TAPS
-    reached, code, beyond = sweeps.line_count(49.5, uniform)
-    assert reached == pytest.approx(49.5) and not beyond
-    assert code == 25 + 9
-    assert sweeps.line_count(50.5, uniform)[1] == 25 + 10
-    assert sweeps.line_count(5.5, uniform)[1] == 0
+    assert sweeps.TAPS[:3] == (27, 28, 29) and 63 in sweeps.TAPS and 62 not in sweeps.TAPS
+    reached, code, beyond = sweeps.line_count(62.5, uniform)
+    assert reached == pytest.approx(62.5) and not beyond
+    assert code == 35
+    assert sweeps.line_count(63.5, uniform)[1] == 36
+    assert sweeps.line_count(26.5, uniform)[1] == 0
+    assert sweeps.line_count(27.5, uniform)[1] == 1
 
 
 def test_bad_tap_plan_rejected():

@@ -4,7 +4,7 @@ JOBS ?= 3
 PYTHON ?= python3
 SKIP_RAILS ?=
 
-.PHONY: help setup generate demo test sweeps table table-commit
+.PHONY: help setup generate layout demo test sweeps table table-commit
 
 # print this list
 help:
@@ -22,6 +22,10 @@ test: setup
 # install the Python packages
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+# draw the event generator's core into build/gds
+layout:
+	$(PYTHON) layout/eventgen.py
 
 # write the tap-plan netlists from ip/gen_taps.py
 generate:

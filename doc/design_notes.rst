@@ -1,7 +1,7 @@
 keeprail design notes
 =====================
 
-These notes record how the first circuit was sized, from which runs, and every design failure met on the way with its cause and fix. Figures name the command that made them. All of them are schematic figures with the kit's PSP models in ngspice 45.
+These notes record how the circuit was sized, from which runs, and every design failure met on the way with its cause and fix. Figures name the command that made them, and say whether the event generator core was schematic or extracted. All use the kit's PSP models in ngspice 45.
 
 How the count carries the rail
 ------------------------------
@@ -211,6 +211,101 @@ One whole-circuit run is one ngspice process on one core, with about 1300 PSP de
      - about 5 min
 
 The ss_cold runs of func and convert did not finish within an hour on one core, so ``function_corners`` and the convert rows have no figure at ss_cold and stand in ``signoff/pending``. The block sweeps and the transfer table do run at ss and -40 C (t_eg is 306 ns at 0.6 V, one traversal of the line about 480 ns), so a conversion at 0.6 V is expected near 310 ns there, but no whole-circuit run shows it yet. The clean-clone run with a 60-minute limit took 82 minutes in all. The benches' time limit is now 40 minutes, well above the 25 minutes of the slowest other corner, which keeps CI near 80 minutes: about 5 minutes for the table, 60 for the main run with ss_cold cut, and 17 for the planted fault's rerun of func at three rails. That is more than twice the 30-minute aim; func and convert at ss_cold cost most of it. ``reltol=1e-3`` would halve every run, but it stops with a time step too small at ff_hot (see below). Making ss_cold finish is the first job of the next revision.
+
+Second circuit
+--------------
+
+The second circuit changes the event generator, the line and the outputs after the review of the first one. The event generator is split into a drawn analog core (``ip/eg_core.sp``, drawn by ``layout/eventgen.py``) and its control (``ip/eg_control.sp``), wrapped by ``ip/eventgen.sp``. Every whole-circuit bench simulates the core's extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+     - Reason
+   * - Line stage
+     - nMOS 0.15 / 0.25 um, pMOS 0.6 / 0.13 um, cap_cmim 2 x 2 um on the output
+     - Least error after trim of the three attempts below.
+   * - Stages S, taps K
+     - 125 stages, 62 taps: every stage from 27 to 61, then ratio 1.025 up to stage 122
+     - The largest count at 0.6 V is 101.7 stages at sf_cold in ``make table`` (schematic core), and the extracted core adds about 7 % to t_eg. The smallest count, at ff_hot and 1.32 V, lies above the first tap with at least 4 taps set.
+   * - Read detector
+     - nMOS 1.2 um, pMOS 4.8 um, word line dropped by ``kr_wldrv``
+     - See "Read detector lags the bitline at low rail" below.
+   * - Precharge in hold
+     - on as soon as stop rises
+     - Keeps the read inverters out of their crowbar region while go is held high, since the read cut parks the bitline near their trip.
+   * - ready
+     - set after reset once the enable is low and both bitlines are restored
+     - The start tree launches go and line_in only after it.
+
+Attempts at the line
+~~~~~~~~~~~~~~~~~~~~
+
+Three lines were swept against the same event generator (C_BL 20 x 20 um) at the five process corners, -40, 25 and 85 C, and 0.6 to 1.32 V by ``python3 model/line_study.py --jobs 4`` (420 ngspice runs, schematic). Each process corner is trimmed by an offset in ln N at 0.8 V and 25 C, and every point is decoded through the tt, 25 C curve. The error is the worst decoded rail error over 0.6 to 1.0 V. The ratio is the largest tap ratio that keeps the worst mean step from 0.6 to 0.9 V within 24 mV. The energy is metered from ngspice over an edge out and back through every stage, with 3.5 pJ added for the event generator and the trees. The time is the longer of t_eg and the edge's arrival at the line's end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Stage
+     - Error after trim, all corners / tt
+     - Least d ln N/dV
+     - Ratio, taps
+     - Stages
+     - Energy at 1.2 V
+     - Time at 0.6 / 1.2 V
+   * - a (first circuit)
+     - nMOS 0.3 / 2.0 um, pMOS 0.6 / 0.13 um
+     - 350 / 199 mV
+     - 1.75 per V
+     - none reaches 24 mV (27.3 mV at ff, 85 C with every stage tapped), 117 taps
+     - 125
+     - 6.97 pJ
+     - 332 / 60.8 ns
+   * - b
+     - nMOS 0.3 / 0.13 um, pMOS 0.3 / 4.0 um
+     - 207 / 191 mV
+     - 1.26 per V
+     - none, 17 taps
+     - 20
+     - 4.28 pJ
+     - 440 / 75.5 ns
+   * - c (built)
+     - nMOS 0.15 / 0.25 um, pMOS 0.6 / 0.13 um, MIM 2 x 2 um
+     - 135 / 96 mV
+     - 1.05 per V
+     - 1.025, 58 taps, worst step 20.0 mV
+     - 112
+     - 5.74 pJ
+     - 411 / 23.1 ns
+   
+Line b cannot work with this event generator: a self-loaded 4 um pMOS stage takes about 6.7 ns at tt, 0.8 V, so the count is about 3. Line c is built, with the line lengthened to 125 stages for the extracted core. Its time at 1.2 V in this table includes the line's traversal, which done does not wait for before rising. The conversion time row is start to done. The error after trim stays above the 60 mV of the specification, so ``trim_error`` stays unmet with 135 mV as its best figure. The two-line decode was not built, because none of the single lines came near 60 mV and it needs a fresh review of the plan.
+
+CPU time with KLU
+~~~~~~~~~~~~~~~~~
+
+``klu`` in the spice options removed the ss_cold stall: func at ss_cold, 0.6 V now finishes. The times below are from ``signoff sim`` runs of this revision's event generator with the first circuit's line (one thread a run, on a machine shared with other runs, so wall times are long).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU time
+   * - func at ss_cold, 0.6 V (codes 56, 56, 56, 372 ns, 0 errors)
+     - 730 s
+   * - func at tt, 0.6, 0.8 and 1.32 V, three runs
+     - 2273 s in all
+   * - convert at tt
+     - 1334 s
+   * - convert at ss_cold (376 ns at 0.6 V, 8.6 ns at 1.2 V)
+     - 1378 s
+   * - idle at ff_hot
+     - 289 s
+   * - event generator bench, one corner
+     - about 20 s
+
+``reltol=1e-3`` was not tried against the 1e-4 figures in this revision.
 
 Design failures
 ---------------

@@ -176,14 +176,14 @@ The first whole circuit was read netlist by netlist and measured at block level 
      - mean_step met by one code
      - ff_hot read 27.3 mV from 11 codes.
      - moderate
-     - Not fixed yet. The tap plan follows the line chosen from the attempts in the design notes.
+     - The built line (short nMOS with MIM loads) takes taps on every stage from 27 to 61 and then at a ratio of 1.025. Its block sweeps give a worst mean step of 20.0 mV (fs, 85 C).
      - convert at every corner (``mean_step``).
    * - C7
      - Comments that contradict measurements
-     - "write well under a fifth of the read", "trip near 0.4 vdd", "restore a small share" and others.
+     - "write well under a fifth of the read" (10.3 against 22.4 ns), "trip near 0.4 vdd", "nMOS-limited", "restore a small share", and "the benches print the bitline level at read start".
      - minor
-     - Those comments were removed or rewritten to what the benches show.
-     - Reading the netlists.
+     - Those comments were removed or rewritten to what the benches show. The read share is printed, not claimed. The line stage's comment no longer calls it nMOS-limited.
+     - Reading the netlists; the event generator's bench prints the read start level, trip and read share.
    * - C8
      - Reset inside a conversion with start held high
      - Not simulated before. The first run of the new bench, before ``ready`` was added, gave code 16 after the reset against 23 before it, and read back 0: the write was skipped because the cell still held the reset data.

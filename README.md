@@ -1,6 +1,6 @@
 # keeprail
 
-keeprail is a reference-free supply monitor for IHP SG13G2. It turns the rail of an energy-harvesting sensor node (0.6 to 1.32 V, -40 to 85 C) into a thermometer code without a bandgap or a comparator. A start edge launches a self-timed 6T cell and an sg13_lv inverter line together. The cell's completion arrives after a bitline has discharged through its access and pull-down stack, and a bank of latches records how far the start edge has run down the line by then. The stack slows faster than the long-channel line as the rail falls, so the code falls as the rail rises. Every block runs from the monitored rail.
+keeprail is a reference-free supply monitor for IHP SG13G2. It turns the rail of an energy-harvesting sensor node (0.6 to 1.32 V, -40 to 85 C) into a thermometer code without a bandgap or a comparator. A start edge launches a self-timed 6T cell and an sg13_lv inverter line together. The cell's completion arrives after a bitline has discharged through its access and pull-down stack, and a bank of latches records how far the start edge has run down the line by then. The stack slows faster than the line's short, lightly driven stages as the rail falls, so the code falls as the rail rises. Every block runs from the monitored rail.
 
 ```
                                rail (vdd) powers every block
@@ -16,14 +16,14 @@ keeprail is a reference-free supply monitor for IHP SG13G2. It turns the rail of
                 | line_in                        +--> rbit           tail |       | clk, clkb
                 v                                                         |       | (12 pairs)
           +---------------------------------------------------------+     |       v
-          | delay line: 180 stages                                  |-----+  +--------------+
-          +---------------------------------------------------------+        | capture bank |--> therm[60:0]
-              |tap0   |tap1   ...   |tap24     |tap25   ...   |tap60         | (61 latches) |
+          | delay line: 125 stages                                  |-----+  +--------------+
+          +---------------------------------------------------------+        | capture bank |--> therm[61:0]
+              |tap0   |tap1   ...   |tap34     |tap35   ...   |tap61         | (62 latches) |
               +-------+-------------+----------+--------------+------------->|              |
-                                   tap[60:0]                                 +--------------+
+                                   tap[61:0]                                 +--------------+
 ```
 
-The start tree launches go and line_in together, once the event generator has signalled ready after reset. The event generator writes the cell, restores the bitlines and reads the cell back, and its stop marks the end of the read. The delay line has 180 stages and 61 taps. The taps sit at every stage from 6 to 30 (tap0 to tap24) and then each about 5 % further along the line than the one before, up to tap60 at stage 177. The stop tree turns stop into 12 clock pairs that close the capture bank's latches, and raises done. rst_n goes to the start tree, the event generator and the stop tree.
+The start tree launches go and line_in together, once the event generator has signalled ready after reset. The event generator writes the cell, restores the bitlines and reads the cell back, and its stop marks the end of the read. The delay line has 125 stages and 62 taps. The taps sit at every stage from 27 to 61 (tap0 to tap34) and then each about 2.5 % further along the line than the one before, up to tap61 at stage 122. The stop tree turns stop into 12 clock pairs that close the capture bank's latches, and raises done. rst_n goes to the start tree, the event generator and the stop tree.
 
 The code is the number of therm bits set, and it falls as the rail rises.
 
@@ -56,7 +56,7 @@ The subcircuit's pins are, in this order:
 
 ```
 .subckt keeprail start rst_n done rbit
-+ therm0 therm1 ... therm60
++ therm0 therm1 ... therm61
 + vdd_start vdd_eg vdd_line vdd_stop vdd_cap vss
 ```
 
@@ -70,12 +70,12 @@ The subcircuit's pins are, in this order:
 | start | input | Rising edge starts a conversion. |
 | done | output | High while therm holds a captured code. |
 | rbit | output | Value read back in the last conversion. The next write stores its inverse. |
-| therm[60:0] | output | Bit i is high when the start edge had passed tap i at capture. Held while done is high. |
+| therm[61:0] | output | Bit i is high when the start edge had passed tap i at capture. Held while done is high. |
 
 ## Conversion protocol
 
 1. Hold rst_n low while the rail ramps and for at least 600 ns after the rail is up, so that the line flushes what power-up left in it.
-2. Raise start at least 150 ns after rst_n has risen, and only while done is low.
+2. Raise start at least 150 ns after rst_n has risen, and only while done is low. The event generator raises its internal ready 82 ns after rst_n at ss_cold, 0.6 V, and the start tree holds an earlier start until then.
 3. done rises when therm has been captured. Take the code, which is the number of therm bits set.
 4. Keep start high until the code has been taken, then lower it.
 5. done falls only after start has fallen, the event generator has returned to idle and the start edge has left the line's tail, so the next conversion always starts on an empty line.

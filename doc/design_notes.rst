@@ -227,8 +227,8 @@ The second circuit changes the event generator, the line and the outputs after t
      - nMOS 0.15 / 0.25 um, pMOS 0.6 / 0.13 um, cap_cmim 2 x 2 um on the output
      - Least error after trim of the three attempts below.
    * - Stages S, taps K
-     - 125 stages, 62 taps: every stage from 27 to 61, then ratio 1.025 up to stage 122
-     - The largest count at 0.6 V is 101.7 stages at sf_cold in ``make table`` (schematic core), and the extracted core adds about 7 % to t_eg. The smallest count, at ff_hot and 1.32 V, lies above the first tap with at least 4 taps set.
+     - 130 stages, 64 taps: every stage from 27 to 61, then ratio 1.025 up to stage 128
+     - The largest count at 0.6 V is 101.7 stages at sf_cold in ``make table`` (schematic core). The whole circuit with the extracted core read code 59 there, about stage 113. The smallest count, at ff_hot and 1.32 V, lies above the first tap with at least 4 taps set.
    * - Read detector
      - nMOS 1.2 um, pMOS 4.8 um, word line dropped by ``kr_wldrv``
      - See "Read detector lags the bitline at low rail" below.
@@ -280,7 +280,7 @@ Three lines were swept against the same event generator (C_BL 20 x 20 um) at the
      - 5.74 pJ
      - 411 / 23.1 ns
    
-Line b cannot work with this event generator: a self-loaded 4 um pMOS stage takes about 6.7 ns at tt, 0.8 V, so the count is about 3. Line c is built, with the line lengthened to 125 stages for the extracted core. Its time at 1.2 V in this table includes the line's traversal, which done does not wait for before rising. The conversion time row is start to done. The error after trim stays above the 60 mV of the specification, so ``trim_error`` stays unmet with 135 mV as its best figure. The two-line decode was not built, because none of the single lines came near 60 mV and it needs a fresh review of the plan.
+Line b cannot work with this event generator: a self-loaded 4 um pMOS stage takes about 6.7 ns at tt, 0.8 V, so the count is about 3. Line c is built, with the line lengthened to 130 stages for the extracted core. Its time at 1.2 V in this table includes the line's traversal, which done does not wait for before rising. The conversion time row is start to done. The error after trim stays above the 60 mV of the specification, so ``trim_error`` stays unmet with 135 mV as its best figure. The two-line decode was not built, because none of the single lines came near 60 mV and it needs a fresh review of the plan.
 
 CPU time with KLU
 ~~~~~~~~~~~~~~~~~
@@ -342,4 +342,7 @@ Start held high through a reset
 
 Output loads wired backwards
    The first output loads put each pin on the output of the kit's inv_1, whose port order starts with its output (Y A VDD VSS), so every load fought its pin. The idle bench at ff_hot showed it as 85 uA drawn by the event generator, whose rbit driver held rbit at 0.91 V against the load. The loads now take the pin on A.
+
+Odd stage count inverted the tail
+   The first build of the short-nMOS line had 125 stages. With an odd count the tail falls when the start edge arrives, so the done logic took the edge's arrival for its return and let done fall while the last stages still held the previous edge. func at fs_hot read the top two taps set in its second and third conversions (0 free taps at the top), and sf_cold had only 3 free taps at the top (code 59 of 62). The line now has 130 stages and 64 taps, up to stage 128, and ``ip/gen_taps.py`` refuses an odd count. Both figures come from the clean-clone ``.ci/run`` of the 125-stage build.
 

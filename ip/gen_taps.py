@@ -7,10 +7,11 @@ HERE = pathlib.Path(__file__).resolve().parent
 
 # tap plan
 # Every stage from FIRST_TAP to UNIT_TAPS is tapped, then taps follow the
-# ratio up to the line's end. The line runs 13 stages past the largest
-# block-sweep count (100 at sf, -40 C, 0.6 V), because the extracted core and
-# the stop tree add about 8 % to it.
-STAGES = 125
+# ratio up to the line's end. The line runs 28 stages past the largest
+# block-sweep count (102 at sf, -40 C, 0.6 V), because the extracted core,
+# the stop tree and the output loads add about 11 % to it. The stage count
+# must be even, so that the tail carries the start edge's own polarity.
+STAGES = 130
 FIRST_TAP = 27
 UNIT_TAPS = 61
 RATIO = 1.025
@@ -168,6 +169,8 @@ def main():
     ap.add_argument("--print", action="store_true", help="print the tap plan only")
     args = ap.parse_args()
     taps = tap_positions()
+    if STAGES % 2:
+        raise SystemExit(f"{STAGES} stages: the done logic needs an even count, so the tail follows the start edge")
     if len(taps) > LATCHES_PER_LEAF * LEAVES:
         raise SystemExit(f"{len(taps)} taps exceed the stop tree's {LATCHES_PER_LEAF * LEAVES} latch clocks")
     if args.print:

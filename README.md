@@ -16,14 +16,14 @@ keeprail is a reference-free supply monitor for IHP SG13G2. It turns the rail of
                 | line_in                        +--> rbit           tail |       | clk, clkb
                 v                                                         |       | (12 pairs)
           +---------------------------------------------------------+     |       v
-          | delay line: 125 stages                                  |-----+  +--------------+
-          +---------------------------------------------------------+        | capture bank |--> therm[61:0]
-              |tap0   |tap1   ...   |tap34     |tap35   ...   |tap61         | (62 latches) |
+          | delay line: 130 stages                                  |-----+  +--------------+
+          +---------------------------------------------------------+        | capture bank |--> therm[63:0]
+              |tap0   |tap1   ...   |tap34     |tap35   ...   |tap63         | (64 latches) |
               +-------+-------------+----------+--------------+------------->|              |
-                                   tap[61:0]                                 +--------------+
+                                   tap[63:0]                                 +--------------+
 ```
 
-The start tree launches go and line_in together, once the event generator has signalled ready after reset. The event generator writes the cell, restores the bitlines and reads the cell back, and its stop marks the end of the read. The delay line has 125 stages and 62 taps. The taps sit at every stage from 27 to 61 (tap0 to tap34) and then each about 2.5 % further along the line than the one before, up to tap61 at stage 122. The stop tree turns stop into 12 clock pairs that close the capture bank's latches, and raises done. rst_n goes to the start tree, the event generator and the stop tree.
+The start tree launches go and line_in together, once the event generator has signalled ready after reset. The event generator writes the cell, restores the bitlines and reads the cell back, and its stop marks the end of the read. The delay line has 130 stages and 64 taps. The taps sit at every stage from 27 to 61 (tap0 to tap34) and then each about 2.5 % further along the line than the one before, up to tap63 at stage 128. The stop tree turns stop into 12 clock pairs that close the capture bank's latches, and raises done. rst_n goes to the start tree, the event generator and the stop tree.
 
 The code is the number of therm bits set, and it falls as the rail rises.
 
@@ -56,7 +56,7 @@ The subcircuit's pins are, in this order:
 
 ```
 .subckt keeprail start rst_n done rbit
-+ therm0 therm1 ... therm61
++ therm0 therm1 ... therm63
 + vdd_start vdd_eg vdd_line vdd_stop vdd_cap vss
 ```
 
@@ -70,7 +70,7 @@ The subcircuit's pins are, in this order:
 | start | input | Rising edge starts a conversion. |
 | done | output | High while therm holds a captured code. |
 | rbit | output | Value read back in the last conversion. The next write stores its inverse. |
-| therm[61:0] | output | Bit i is high when the start edge had passed tap i at capture. Held while done is high. |
+| therm[63:0] | output | Bit i is high when the start edge had passed tap i at capture. Held while done is high. |
 
 ## Conversion protocol
 

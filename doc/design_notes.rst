@@ -305,6 +305,8 @@ CPU time with KLU
    * - event generator bench, one corner
      - about 20 s
 
+The clean-clone ``.ci/run`` of the 125-stage build took about 40 minutes on 8 cores: 141 s for the transfer table, about 2 minutes for ``signoff/eventgen.toml`` with its two planted faults (88 s), 2100 s for the whole-circuit rows of ``signoff/keeprail.toml``, and the tests. No planted fault reruns a whole-circuit bench any more.
+
 ``reltol=1e-3`` was not tried against the 1e-4 figures in this revision.
 
 Design failures

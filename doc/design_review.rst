@@ -176,7 +176,7 @@ The first whole circuit was read netlist by netlist and measured at block level 
      - mean_step met by one code
      - ff_hot read 27.3 mV from 11 codes.
      - moderate
-     - The built line (short nMOS with MIM loads) takes taps on every stage from 27 to 61 and then at a ratio of 1.025. Its block sweeps give a worst mean step of 20.0 mV (fs, 85 C).
+     - The built line (short nMOS with MIM loads) takes taps on every stage from 27 to 61 and then at a ratio of 1.025. Its block sweeps give a worst mean step of 20.0 mV (fs, 85 C), and convert in the clean-clone CI run gave 20 mV at ff_hot and fs_hot.
      - convert at every corner (``mean_step``).
    * - C7
      - Comments that contradict measurements

@@ -112,22 +112,33 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OP
 
 ## Results
 
-All figures are from the schematic (the event generator is not drawn yet), with the kit's PSP models in ngspice 45. They come from `signoff run signoff/keeprail.toml` as run by `.ci/run` on a clean clone of this revision; `build/signoff/keeprail/spec/table.md` holds the full table of a run.
+The figures below come from `.ci/run` on a clean clone of the 125-stage build of the present line, with the event generator's core drawn and extracted and everything else schematic, in ngspice 45 with the kit's PSP models. The present 130-stage line differs only past stage 122. `build/signoff/keeprail/spec/table.md` holds the full table of a run.
 
 | Figure | Limit | Where | Value | Status |
 |---|---|---|---|---|
-| func errors (power-up, three conversions) | 0 | tt at 0.6, 0.8 and 1.32 V | 0 | met |
-| func errors | 0 | tt, ff_hot, sf_cold, fs_hot at their own rails | 0 | met; ss_cold did not finish in the time limit, pending |
-| Code at 0.6 / 0.8 / 0.9 / 1.2 V | in rail order | tt | 37 / 22 / 17 / 11 | met |
-| Order margin | at least 1 code | tt, ff_hot, sf_cold, fs_hot | 2 (ff_hot, fs_hot) | met at four corners; ss_cold pending |
-| Mean step 0.6 to 0.9 V | at most 30 mV | tt, ff_hot, sf_cold, fs_hot | 27.3 mV (ff_hot) | met at four corners; ss_cold pending |
-| Conversion at 0.6 V | at most 1000 ns | tt, ff_hot, sf_cold, fs_hot | 150 ns (sf_cold) | met at four corners; ss_cold pending |
-| Conversion at 1.2 V | at most 20 ns | tt, ff_hot, sf_cold, fs_hot | 6.8 ns (fs_hot) | met at four corners; ss_cold pending |
-| Energy at 1.2 V | at most 6 pJ | tt | 7.11 pJ | missed, pending |
-| Idle current, 1.32 V, 85 C | at most 2 uA | ff_hot | 1.58 uA (line 0.96 uA) | met |
-| Sigma before trim, 0.6 V | at most 45 mV | tt, 30 samples | 6.3 mV | met |
-| Error after trim, 0.6 to 1.0 V | at most 60 mV | model | not built | pending |
+| func errors (power-up, three conversions) | 0 | tt at 0.6, 0.8 and 1.32 V | 0 (codes 48, 35, 17) | met |
+| func errors | 0 | ss_cold, ff_hot at their own rails | 0 | met |
+| func errors | 0 | fs_hot, sf_cold | 3 each with 125 stages (too few free taps at the top); 0 at fs_hot with 130 stages (`signoff sim ... func --corner fs_hot`) | see `signoff/pending` |
+| Reset inside a conversion, start held high | 0 errors | tt, 0.8 V | 0 (code 35 before and after) | met |
+| Code at 0.6 / 0.8 / 0.9 / 1.2 V | in rail order | tt | 48 / 35 / 29 / 19 | met |
+| Order margin | at least 1 code | every corner | 4 (fs_hot) | met |
+| Mean step 0.6 to 0.9 V | at most 30 mV | every corner | 20 mV (ff_hot, fs_hot) | met |
+| Conversion at 0.6 V | at most 1000 ns | every corner | 403 ns (ss_cold) | met |
+| Conversion at 1.2 V | at most 20 ns | every corner | 9.1 ns (ss_cold) | met |
+| Energy at 1.2 V | at most 6 pJ | tt | 7.84 pJ | missed, pending |
+| Idle current, 1.32 V, 85 C | at most 2 uA | ff_hot | 1.12 uA | met |
+| Sigma before trim, 0.6 V | at most 45 mV | tt, 30 samples | 22.0 mV | met |
+| Event generator alone, three conversions at 0.6 V | 0 errors | every corner, extracted core | 0; DRC 0, LVS matched, 1549 um2 | met (`signoff/eventgen.toml`) |
+| Error after trim, 0.6 to 1.0 V | at most 60 mV | block sweeps | 135 mV (best of three lines, `model/line_study.py`) | unmet, pending (model not built) |
 | Encoder, model agreement, flow | | | not built | pending |
+
+### Code against rail
+
+At tt and 25 C, with the extracted core (`convert` in the run above):
+
+| Rail | 0.6 V | 0.8 V | 0.9 V | 1.2 V |
+|---|---|---|---|---|
+| Code | 48 | 35 | 29 | 19 |
 
 ## Other targets
 

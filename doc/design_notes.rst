@@ -346,5 +346,5 @@ Output loads wired backwards
    The first output loads put each pin on the output of the kit's inv_1, whose port order starts with its output (Y A VDD VSS), so every load fought its pin. The idle bench at ff_hot showed it as 85 uA drawn by the event generator, whose rbit driver held rbit at 0.91 V against the load. The loads now take the pin on A.
 
 Odd stage count inverted the tail
-   The first build of the short-nMOS line had 125 stages. With an odd count the tail falls when the start edge arrives, so the done logic took the edge's arrival for its return and let done fall while the last stages still held the previous edge. func at fs_hot read the top two taps set in its second and third conversions (0 free taps at the top), and sf_cold had only 3 free taps at the top (code 59 of 62). The line now has 130 stages and 64 taps, up to stage 128, and ``ip/gen_taps.py`` refuses an odd count. Both figures come from the clean-clone ``.ci/run`` of the 125-stage build.
+   The first build of the short-nMOS line had 125 stages. With an odd count the tail falls when the start edge arrives, so the done logic took the edge's arrival for its return and let done fall while the last stages still held the previous edge. func at fs_hot read the top two taps set in its second and third conversions (0 free taps at the top), and sf_cold had only 3 free taps at the top (code 59 of 62). The line now has 130 stages and 64 taps, up to stage 128, and ``ip/gen_taps.py`` refuses an odd count. Both figures come from the clean-clone ``.ci/run`` of the 125-stage build. With 130 stages, ``signoff sim signoff/keeprail.toml func`` gave 0 errors at fs_hot (0.6, 0.8 and 1.32 V) and at sf_cold (code 59 of 64).
 

@@ -118,7 +118,7 @@ The figures below come from `.ci/run` on a clean clone of the 125-stage build of
 |---|---|---|---|---|
 | func errors (power-up, three conversions) | 0 | tt at 0.6, 0.8 and 1.32 V | 0 (codes 48, 35, 17) | met |
 | func errors | 0 | ss_cold, ff_hot at their own rails | 0 | met |
-| func errors | 0 | fs_hot, sf_cold | 3 each with 125 stages (too few free taps at the top); 0 at fs_hot with 130 stages (`signoff sim ... func --corner fs_hot`) | see `signoff/pending` |
+| func errors | 0 | fs_hot, sf_cold | 3 each with 125 stages (too few free taps at the top); 0 at both with 130 stages (`signoff sim signoff/keeprail.toml func --corner fs_hot` and `--corner sf_cold`, code 59 of 64 at sf_cold) | met with 130 stages, outside a full CI run |
 | Reset inside a conversion, start held high | 0 errors | tt, 0.8 V | 0 (code 35 before and after) | met |
 | Code at 0.6 / 0.8 / 0.9 / 1.2 V | in rail order | tt | 48 / 35 / 29 / 19 | met |
 | Order margin | at least 1 code | every corner | 4 (fs_hot) | met |

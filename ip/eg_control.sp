@@ -61,8 +61,8 @@ xpoff pre_n pre_off_n vdd vss kr_inv
 
 * word line: precharge seen off, and write, read or reset
 * The read cut drops it as soon as a bitline crosses the read trip in the
-* read phase, before the C-element has answered, so the bitline stops near
-* half rail instead of running to ground.
+* read phase, before the C-element has answered, so the bitline stops above
+* ground (near 0.4 vdd at 1.32 V, lower at 0.6 V) instead of running to it.
 xwq wr_n rd_n rst_n wq vdd vss kr_nand3
 xwqi wq wq_n vdd vss kr_inv
 xwl1 wq_n pre_off_n wlrq vdd vss kr_nor2

@@ -21,6 +21,12 @@ def run_dir():
     return pathlib.Path(folder)
 
 
+def print_misses(errors):
+    for line in errors:
+        print(f"miss: {line}")
+    print(f"errors = {len(errors)}")
+
+
 def rail_of(waves):
     return float(measure.signal(waves, "v(vdd)")[-1])
 
@@ -36,9 +42,7 @@ def func(folder):
     for n, conv in enumerate(found):
         if conv["done_rise"] is not None:
             print(f"t_conv_{n + 1}_ns = {(conv['done_rise'] - conv['start']) * 1e9:.4g}")
-    for line in errors:
-        print(f"miss: {line}")
-    print(f"errors = {len(errors)}")
+    print_misses(errors)
 
 
 # convert
@@ -163,9 +167,7 @@ def recover(folder):
     errors, codes = measure.recovery_errors(waves, vdd, float(falls[-1]), float(rises[-1]))
     for n, code in enumerate(codes):
         print(f"code_{n + 1} = {code}")
-    for line in errors:
-        print(f"miss: {line}")
-    print(f"errors = {len(errors)}")
+    print_misses(errors)
 
 
 # event generator
@@ -201,9 +203,7 @@ def eventgen(folder):
     if len(found) >= 2:
         q = measure.charge(time, measure.signal(waves, "i(vmeg)"), found[-2]["start"], found[-1]["start"])
         print(f"charge_cycle_pc = {q * 1e12:.4g}")
-    for line in report["errors"]:
-        print(f"miss: {line}")
-    print(f"errors = {len(report['errors'])}")
+    print_misses(report["errors"])
 
 
 def main():

@@ -4,7 +4,7 @@ JOBS ?= 3
 PYTHON ?= python3
 SKIP_RAILS ?=
 
-.PHONY: help setup generate layout demo test sweeps table table-commit
+.PHONY: help setup generate layout demo test sweeps crossings table table-commit
 
 # print this list
 help:
@@ -34,6 +34,10 @@ generate:
 # run the corner, temperature and rail sweeps, outside CI (about 25 minutes)
 sweeps:
 	$(PYTHON) model/sweeps.py --jobs $(JOBS) sweeps $(foreach v,$(SKIP_RAILS),--skip-rail $(v))
+
+# run each block's shortest bench at the crossings, outside CI (about 25 minutes, results in build/crossings)
+crossings: layout
+	$(PYTHON) bench/crossings.py --jobs 4
 
 # build the transfer table for the sign-off corners in build/model
 table:

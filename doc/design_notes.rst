@@ -309,6 +309,42 @@ The clean-clone ``.ci/run`` of the 125-stage build took about 40 minutes on 8 co
 
 ``reltol=1e-3`` was not tried against the 1e-4 figures in this revision.
 
+Crossings
+~~~~~~~~~
+
+The crossings were run once, outside CI, by ``make crossings`` (``bench/crossings.py``, four runs at a time, one core each). Each crossing runs the event generator's own bench (``signoff/crossings_eventgen.toml``, extracted core) and func, the shortest bench that holds the start tree, the line, the stop tree and the capture bank (``signoff/crossings.toml``, extracted core). Both files add the two passives-against-transistors corners to the specification's five. At ss_cold, ss_bcs and ff_wcs, func also ran at 0.8 and 1.32 V, since the rails of ``function_tt`` apply at every corner named on the command line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Corner
+     - Event generator at 0.6 V
+     - func at 0.6 V
+     - func at 0.8 and 1.32 V
+   * - Slow and cold
+     - ss, -40 C, res and cap wcs
+     - 0 errors, t_eg 344 ns, read ends at 0.13 vdd
+     - 0 errors, codes 53, 53, 53, 403 ns
+     - 0 errors
+   * - Fast and hot at low supply
+     - ff, 85 C, res and cap bcs, 0.6 V
+     - 0 errors, t_eg 29.9 ns, read ends at 0.38 vdd
+     - 0 errors, codes 42, 42, 42, 35.7 ns
+     - not run (func at ff_hot, 1.32 V runs in CI)
+   * - Slow transistors, fast passives
+     - ss, -40 C, res and cap bcs
+     - 0 errors, t_eg 328 ns, read ends at 0.12 vdd
+     - 0 errors, codes 56, 57, 56, 387 ns
+     - 0 errors
+   * - Fast transistors, slow passives
+     - ff, 85 C, res and cap wcs
+     - 0 errors, t_eg 31.2 ns, read ends at 0.40 vdd
+     - 0 errors, codes 39, 39, 39, 37.0 ns
+     - 0 errors
+
+No block stopped working or missed a row at a crossing, so none of them became a row of the project's own configuration. The code at ss_bcs moves by one between the bl-side and blb-side reads, which ``eg_data_symmetry`` bounds on the event generator's bench. The wall times (40 to 48 minutes for func at the slow corners) include the extra rails and a machine shared with other runs.
+
 Design failures
 ---------------
 

@@ -356,6 +356,18 @@ def mean_step_mv(code_low, code_high, rail_low=0.6, rail_high=0.9):
     return (rail_high - rail_low) * 1e3 / span
 
 
+def data_skew_pct(delays):
+    """Spread of the event generator's delay over the conversions, in percent
+    of their mean. The read data alternates, so the spread is the difference
+    between the bl-side and blb-side reads."""
+    delays = [float(value) for value in delays]
+    if len(delays) < 2:
+        raise MeasureError(f"{len(delays)} conversions, at least 2 needed for the data skew")
+    if not all(math.isfinite(value) and value > 0 for value in delays):
+        raise MeasureError("event generator delay missing or not positive")
+    return (max(delays) - min(delays)) / (sum(delays) / len(delays)) * 100
+
+
 def charge(time, current, t0, t1):
     """Charge drawn between t0 and t1, in coulombs (trapezoids on the simulation's own points)."""
     if not t0 < t1:

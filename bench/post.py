@@ -190,6 +190,8 @@ def eventgen(folder):
                                     bl, blb, q, qb, wl, wen)
     for n, cycle in enumerate(report["cycles"]):
         print(f"t_eg_{n + 1}_ns = {cycle['t_eg'] * 1e9:.5g}")
+    if len(report["cycles"]) >= 2:
+        print(f"t_eg_skew_pct = {measure.data_skew_pct([cycle['t_eg'] for cycle in report['cycles']]):.3g}")
     for name in ("trip_min_vdd", "trip_max_vdd", "cut_min_vdd", "read_start_vdd", "read_share"):
         if report[name] is not None:
             print(f"{name} = {report[name]:.4g}")

@@ -355,3 +355,18 @@ def test_recovery_code_moved_fails(code):
 def test_recovery_done_during_reset_fails():
     errors, _ = measure.recovery_errors(recovery_waves(5, done_in_reset=True), 1.0, 300e-9, 500e-9)
     assert "done rose while rst_n was low" in errors
+
+
+def test_data_skew_known_answer():
+    assert measure.data_skew_pct([100e-9, 80e-9, 100e-9]) == pytest.approx(20 / (280 / 3) * 100)
+
+
+def test_data_skew_order_does_not_matter():
+    assert measure.data_skew_pct([80e-9, 100e-9]) == pytest.approx(measure.data_skew_pct([100e-9, 80e-9]))
+    assert measure.data_skew_pct([80e-9, 100e-9]) == pytest.approx(20 / 90 * 100)
+
+
+@pytest.mark.parametrize("delays", [[], [78e-9], [78e-9, float("nan")], [78e-9, -1e-9]])
+def test_data_skew_needs_two_good_delays(delays):
+    with pytest.raises(measure.MeasureError):
+        measure.data_skew_pct(delays)

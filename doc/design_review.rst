@@ -1,7 +1,7 @@
 keeprail design review
 ======================
 
-The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. Each finding below is stated in the project's own terms, with the case that fails, its severity, the fix that was built and the test or run that covers it. A row marked *not yet covered* names the later part that will cover it; those parts stand in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. Each finding below is stated in the project's own terms, with the case that fails, its severity, the fix that was built and the test or run that covers it. A row marked *not yet covered* names the part that will cover it, and that part stands in ``signoff/pending``.
 
 Review of the plan
 ------------------
@@ -80,8 +80,8 @@ Review of the plan
      - A short done pulse escapes the encoder
      - done was low for about 6 ns back to back at 1.2 V.
      - serious
-     - valid must follow the synchronised done in both directions.
-     - *Not yet covered*: the encoder's logic bench (encoder pending).
+     - valid is a level that follows the synchronised done in both directions. done also clocks a toggle flip-flop in the encoder (``rtl/keeprail_encoder.sv``), so a high pulse or a low gap shorter than one clock still leaves an edge for the clock domain, and valid falls on a new edge even when the synchroniser missed the gap.
+     - The logic bench (``logic_bench``): 2 to 16 ns high pulses and low gaps of done, asynchronous to the clock, one valid per conversion. The planted majority fault is caught by the same bench.
 
 Second review of the plan
 -------------------------
@@ -107,7 +107,7 @@ Second review of the plan
      - start held high through a reset leaves the line full; a level-driven controller then writes and captures all ones.
      - serious
      - The start tree gates go and line_in with rst_n, so a reset empties the line even with start high, and the controller starts a normal conversion on an empty line when rst_n rises. rst_n must stay low for at least 600 ns, one line traversal at ss_cold, 0.6 V.
-     - *Not yet covered*: a mid-conversion reset in func has not been simulated.
+     - The reset recovery bench (``reset_recovery``, tt, 0.8 V), see C8.
    * - 3
      - The restore trip of 0.85 vdd cannot be reached by a logic gate
      - At 1.2 V a gate's pMOS has 0.18 V of drive at that trip.

@@ -309,6 +309,29 @@ The clean-clone ``.ci/run`` of the 125-stage build took about 40 minutes on 8 co
 
 ``reltol=1e-3`` was not tried against the 1e-4 figures in this revision.
 
+Energy at 1.2 V
+~~~~~~~~~~~~~~~
+
+``signoff sim signoff/keeprail.toml convert --corner tt`` on the 130-stage build with the extracted core gave 6.61 pJ a conversion at 1.2 V against the 6 pJ of the specification. The charge drawn from the rail in one start cycle splits as 2.51 pC for the event generator, 1.56 pC for the line, 0.88 pC for the stop tree, 0.50 pC for the capture bank and 0.08 pC for the start tree. The event generator's share is set mostly by its two 0.6 pF bitlines: the write pulls one of them to ground and the read takes the other down to 0.4 to 0.45 vdd, and both are recharged from the rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Run
+     - Result
+   * - Read cut near half rail, bitlines restored in hold
+     - ``signoff sim signoff/eventgen.toml eventgen`` at 1.2 V
+     - Event generator 2.49 pC a cycle. The whole circuit with the long-nMOS line stayed at 7.83 pJ.
+   * - Short-nMOS line with MIM loads (line c)
+     - ``python3 model/line_study.py`` and convert at tt
+     - Line 2.35 pC with the long-nMOS line, 1.56 pC with line c. 6.61 pJ in all with 130 stages.
+   * - Precharge and write driver halved to 8 um
+     - ``signoff sim signoff/eventgen.toml eventgen --corner tt --at vdd=1.2 --schematic`` on a copy
+     - Event generator 2.50 to 2.34 pC a cycle and t_eg 5.80 to 5.95 ns, so about 6.42 pJ in all. Not built, because it misses 6 pJ too and would need the core redrawn and the write margin at sf_cold checked again.
+
+Reaching 6 pJ needs about 0.5 pC less. The bitline capacitance is the remaining lever, and it sets t_eg, the counts and the trim, so it belongs to a new line and event generator study rather than a resize. ``energy_1v2`` stays unmet with 6.61 pJ as its best figure.
+
 Crossings
 ~~~~~~~~~
 

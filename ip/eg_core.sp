@@ -56,8 +56,9 @@ xrsp1 rs_n bl vdd vdd sg13_lv_pmos w=1.50u l=0.13u as=0.510p ad=0.510p ps=3.68u 
 xrsp2 rs_n blb vdd vdd sg13_lv_pmos w=1.50u l=0.13u as=0.510p ad=0.510p ps=3.68u pd=3.68u
 
 * read detector inputs, one a bitline
-* nMOS twice the pMOS puts the static trip at 0.42 to 0.56 vdd over the
-* skewed corners; the gates behind it add a little more fall.
+* A pMOS four times the nMOS lifts the trip, so that the word line drops
+* before the bitline has swung far. The read still ends at 0.13 vdd at
+* ss_cold, 0.6 V, because the inverter lags the bitline near threshold.
 xrdn0 bli bl vss vss sg13_lv_nmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xrdp0 bli bl vdd vdd sg13_lv_pmos w=4.80u l=0.13u as=1.632p ad=1.632p ps=10.28u pd=10.28u
 xrdn1 blbi blb vss vss sg13_lv_nmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u

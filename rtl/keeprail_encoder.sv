@@ -1,6 +1,9 @@
 // keeprail encoder
 
-module keeprail_encoder #(parameter int TAPS = 64, parameter int WAIT = 2) (
+// The count and add may take COUNT_WAIT clocks, because below the Liberty
+// range they outgrow one cycle (74 ns at 0.6 V, sf, -40 C in ngspice). At
+// 0.6 V, ss, -40 C the clock must still be slowed, as the datasheet states.
+module keeprail_encoder #(parameter int TAPS = 64, parameter int WAIT = 2, parameter int COUNT_WAIT = 4) (
     input  logic            clk,
     input  logic            rst_n,
     input  logic            done,     // asynchronous to clk
@@ -11,7 +14,8 @@ module keeprail_encoder #(parameter int TAPS = 64, parameter int WAIT = 2) (
 
     localparam int COUNT_BITS = $clog2(TAPS + 1);
     localparam int SUM_BITS = ((COUNT_BITS > 7) ? COUNT_BITS : 7) + 2;
-    localparam int WAIT_BITS = (WAIT > 1) ? $clog2(WAIT + 1) : 1;
+    localparam int LONGEST_WAIT = (WAIT > COUNT_WAIT) ? WAIT : COUNT_WAIT;
+    localparam int WAIT_BITS = (LONGEST_WAIT > 1) ? $clog2(LONGEST_WAIT + 1) : 1;
 
     typedef enum logic [1:0] {IDLE, SETTLE, ENCODE, HOLD} state_t;
 
@@ -104,15 +108,19 @@ module keeprail_encoder #(parameter int TAPS = 64, parameter int WAIT = 2) (
                 SETTLE:
                     if (wait_count == '0) begin
                         therm_held <= therm;
+                        wait_count <= WAIT_BITS'(COUNT_WAIT - 1);
                         state <= ENCODE;
                     end else
                         wait_count <= wait_count - 1'b1;
 
-                ENCODE: begin
-                    code <= saturated;
-                    valid <= 1'b1;
-                    state <= HOLD;
-                end
+                // let the count and add settle
+                ENCODE:
+                    if (wait_count == '0) begin
+                        code <= saturated;
+                        valid <= 1'b1;
+                        state <= HOLD;
+                    end else
+                        wait_count <= wait_count - 1'b1;
 
                 // Drop valid on a new rising edge too, because a low gap in
                 // done shorter than a clock can pass level_sync unseen.

@@ -119,6 +119,8 @@ def idle(folder):
         total += current
         print(f"i_{block}_ua = {current * 1e6:.4g}")
     print(f"i_idle_ua = {total * 1e6:.4g}")
+    leakage = measure.mean_current(time, measure.signal(waves, "i(vmenc)"), t0, t1)
+    print(f"encoder_leakage_ua = {leakage * 1e6:.4g}")
 
 
 # mismatch

@@ -1,0 +1,5 @@
+module tiny(a, y);
+  input a;
+  output y;
+  assign y = a;
+endmodule

@@ -1,0 +1,5 @@
+module tiny(a, y);
+  input a;
+  output y;
+  nokit_inv_1 _1_ ( .A(a), .Y(y) );
+endmodule

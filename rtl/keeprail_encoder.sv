@@ -17,7 +17,7 @@ module keeprail_encoder #(parameter int TAPS = 64, parameter int WAIT = 2, param
     localparam int LONGEST_WAIT = (WAIT > COUNT_WAIT) ? WAIT : COUNT_WAIT;
     localparam int WAIT_BITS = (LONGEST_WAIT > 1) ? $clog2(LONGEST_WAIT + 1) : 1;
 
-    typedef enum logic [1:0] {IDLE, SETTLE, ENCODE, HOLD} state_t;
+    typedef enum logic [2:0] {IDLE, SETTLE, LOAD, ENCODE, HOLD} state_t;
 
     // Second clock domain: done clocks this flop, so the SDC must declare done
     // as a clock and the synchronisers below as its crossing. The flop toggles
@@ -83,6 +83,17 @@ module keeprail_encoder #(parameter int TAPS = 64, parameter int WAIT = 2, param
                      : (|sum[SUM_BITS-2:7]) ? 7'd127
                      : sum[6:0];
 
+    // The load enable of the 64 therm flops comes straight from a flop,
+    // because below 0.8 V a decoded enable is the encoder's slowest path.
+    logic load;
+
+    // hold therm
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            therm_held <= '0;
+        else if (load)
+            therm_held <= therm;
+
     // sequence the conversion
     state_t state;
     logic [WAIT_BITS-1:0] wait_count;
@@ -92,7 +103,7 @@ module keeprail_encoder #(parameter int TAPS = 64, parameter int WAIT = 2, param
             state <= IDLE;
             toggle_taken <= 1'b0;
             wait_count <= '0;
-            therm_held <= '0;
+            load <= 1'b0;
             code <= 7'd0;
             valid <= 1'b0;
         end else
@@ -107,11 +118,16 @@ module keeprail_encoder #(parameter int TAPS = 64, parameter int WAIT = 2, param
                 // let therm settle
                 SETTLE:
                     if (wait_count == '0) begin
-                        therm_held <= therm;
-                        wait_count <= WAIT_BITS'(COUNT_WAIT - 1);
-                        state <= ENCODE;
+                        load <= 1'b1;
+                        state <= LOAD;
                     end else
                         wait_count <= wait_count - 1'b1;
+
+                LOAD: begin
+                    load <= 1'b0;
+                    wait_count <= WAIT_BITS'(COUNT_WAIT - 1);
+                    state <= ENCODE;
+                end
 
                 // let the count and add settle
                 ENCODE:

@@ -4,7 +4,7 @@ JOBS ?= 3
 PYTHON ?= python3
 SKIP_RAILS ?=
 
-.PHONY: help setup generate layout demo test sweeps crossings table table-commit
+.PHONY: help setup generate layout demo test sweeps crossings decode plots table table-commit
 
 # print this list
 help:
@@ -35,9 +35,20 @@ generate:
 sweeps:
 	$(PYTHON) model/sweeps.py --jobs $(JOBS) sweeps $(foreach v,$(SKIP_RAILS),--skip-rail $(v))
 
-# run each block's shortest bench at the crossings, outside CI (about 25 minutes, results in build/crossings)
+# run each block's shortest bench at the crossings, outside CI (about 50 minutes on 4 cores, results in build/crossings)
 crossings: layout
 	$(PYTHON) bench/crossings.py --jobs 4
+
+# rebuild the model's typical decode at tt and 25 C into model/decode.csv (about 12 minutes)
+decode: layout
+	rm -rf build/model/decode
+	-signoff sim signoff/keeprail.toml model --corner tt --at temp=25 -j 1 --out build/model/decode
+	$(PYTHON) model/keeprail_model.py commit-decode build/model/decode
+
+# run the model at every corner and temperature, then draw the datasheet's plots (about 40 minutes on 5 cores)
+plots: layout
+	signoff sim signoff/keeprail.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 5 --out build/datasheet
+	$(PYTHON) doc/plots.py build/datasheet
 
 # build the transfer table for the sign-off corners in build/model
 table:

@@ -3,14 +3,8 @@
 set results $::env(KEEPRAIL_RESULTS)
 set out $::env(KEEPRAIL_OUT)
 
-# load the routed block with the slow Liberty alone
-read_db $results/6_final.odb
-foreach lib $::env(KEEPRAIL_LIBS) {
-  read_liberty $lib
-}
-read_sdc $::env(KEEPRAIL_ROOT)/flow/constraint.sdc
-read_spef $results/6_final.spef
-set_propagated_clock [all_clocks]
+# load the routed block
+source $::env(KEEPRAIL_ROOT)/flow/routed.tcl
 
 # write the worst path to each endpoint
 set fields {slew cap input_pins fanout}

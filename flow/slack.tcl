@@ -4,14 +4,8 @@ set corner $::env(KEEPRAIL_CORNER)
 set results $::env(KEEPRAIL_RESULTS)
 set reports $::env(KEEPRAIL_REPORTS)
 
-# load the routed block with one Liberty
-read_db $results/6_final.odb
-foreach lib $::env(KEEPRAIL_LIBS) {
-  read_liberty $lib
-}
-read_sdc $::env(KEEPRAIL_ROOT)/flow/constraint.sdc
-read_spef $results/6_final.spef
-set_propagated_clock [all_clocks]
+# load the routed block
+source $::env(KEEPRAIL_ROOT)/flow/routed.tcl
 
 # write the worst paths
 report_checks -path_delay max -format full_clock_expanded -fields {slew cap input_pins fanout} \

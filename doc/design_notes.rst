@@ -407,3 +407,9 @@ Output loads wired backwards
 Odd stage count inverted the tail
    The first build of the short-nMOS line had 125 stages. With an odd count the tail falls when the start edge arrives, so the done logic took the edge's arrival for its return and let done fall while the last stages still held the previous edge. func at fs_hot read the top two taps set in its second and third conversions (0 free taps at the top), and sf_cold had only 3 free taps at the top (code 59 of 62). The line now has 130 stages and 64 taps, up to stage 128, and ``ip/gen_taps.py`` refuses an odd count. Both figures come from the clean-clone ``.ci/run`` of the 125-stage build. With 130 stages, ``signoff sim signoff/keeprail.toml func`` gave 0 errors at fs_hot (0.6, 0.8 and 1.32 V) and at sf_cold (code 59 of 64).
 
+
+Encoder wait in the wrong place
+   The first encoder waited before registering therm and then registered code one clock later. ngspice runs of its synthesised paths (``python3 flow/lowrail.py``) gave 207 ns for the count and add at 0.6 V, ss, -40 C, so no wait before therm could help. A decoded state also drove the load enable of the 64 therm flops, which took 85 ns there and 19 ns at tt, 0.6 V. The count and add now get ``COUNT_WAIT`` clocks (4), and the load enable comes straight from a flop of its own. The highest clock at each rail is in the datasheet.
+
+Model reads one code high
+   The agreement bench gave the model one code above the whole circuit at four corners and two at fs_hot, at 0.8 V. In a rerun at tt, tap 35 crossed half rail 156 ps before clk0 and its latch still did not flip, so the bias is the capture latch's setup time, which the model leaves out. It is within the 2 codes of ``model_agreement``, and measuring the setup in the model's line deck is not built.

@@ -63,7 +63,7 @@ Review of the plan
      - A common threshold drift reads as about 50 mV of rail at the temperature extremes after a 25 C trim.
      - serious
      - The sweeps run at -40, 25 and 85 C at every corner; the line's channel length is the knob.
-     - ``make sweeps`` estimates the error after trim over temperature at tt. The model's ``trim_error`` row is *not yet covered* (model pending).
+     - The model (``trim_error``) at every corner and -40, 25 and 85 C. It misses 60 mV (see the datasheet) and stands in ``signoff/pending`` with its best figure and the three line attempts of the design notes.
    * - R9
      - Sigma bench decoded through the typical table
      - Samples from slow corners clipped at the table's end and sigma read 0.
@@ -100,8 +100,8 @@ Second review of the plan
      - The encoder has no usable clock below 1.08 V
      - At ss_cold, 0.6 V a 20 ns period holds only a handful of gate delays of the encoder's count and add.
      - serious
-     - Not built yet. The encoder's entry in ``signoff/pending`` carries the rule: code is registered only after wait cycles, or with a maximum clock that ngspice runs of its critical paths at 0.6 V and the cold corners justify.
-     - *Not yet covered* (encoder pending).
+     - The count and add get four clocks (``COUNT_WAIT``) between the therm register and the code register, and the therm register's load enable comes from a flop of its own. ngspice runs of the synthesised encoder's worst setup, control and hold paths at 0.6 V (ss and sf at -40 C, tt), 0.8 V and 1.08 V give the highest clock at each rail, which the datasheet states. At 0.6 V, ss, -40 C the clock must be slowed below 50 MHz.
+     - ``python3 flow/lowrail.py`` after ``bash flow/run.sh`` (outside CI); the flow's slack rows at the Liberty corners.
    * - 2
      - Reset after a stalled conversion captures a false code or stalls again
      - start held high through a reset leaves the line full; a level-driven controller then writes and captures all ones.

@@ -12,7 +12,7 @@ help:
 	@awk '/^# / { text = substr($$0, 3); next } /^[a-z][a-z-]*:/ && text { sub(/:.*/, "", $$1); printf "  %-13s %s\n", $$1, text } { text = "" }' $(firstword $(MAKEFILE_LIST))
 
 # run the whole circuit at 0.6, 0.8, 0.9 and 1.2 V, typical corner (about 20 minutes, results in build/demo)
-demo: setup
+demo: setup layout
 	$(PYTHON) bench/demo.py
 
 # test the measurement code and scripts

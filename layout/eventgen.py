@@ -4,6 +4,7 @@
 import argparse
 import os
 import sys
+import shutil
 import tempfile
 
 # device sizes from ip/eg_core.sp: width and length in um, and fingers
@@ -549,9 +550,8 @@ def main():
     try:
         build(args.out, args.png)
     finally:
-        for name in os.listdir(tmp):
-            os.remove(os.path.join(tmp, name))
-        os.rmdir(tmp)
+        # the PCell imports can leave a __pycache__ folder here too
+        shutil.rmtree(tmp)
 
 
 if __name__ == "__main__":

@@ -169,7 +169,7 @@ T (C)  0.60 V  0.70 V  0.80 V  0.90 V  1.00 V  worst
 
 V_decoded - V in mV: N(T, V) at tt decoded through the 25 C curve ln N(V),
 linear in ln N between its rails.
-Worst |V_decoded - V| over 0.60 to 1.00 V: 194.2 mV at 85 C, 1.00 V.
+Worst ``|V_decoded - V|`` over 0.60 to 1.00 V: 194.2 mV at 85 C, 1.00 V.
 
 \* N lies outside the 25 C curve; the rail is extrapolated from its end segment.
 
@@ -413,3 +413,9 @@ Encoder wait in the wrong place
 
 Model reads one code high
    The agreement bench gave the model one code above the whole circuit at four corners and two at fs_hot, at 0.8 V. In a rerun at tt, tap 35 crossed half rail 156 ps before clk0 and its latch still did not flip, so the bias is the capture latch's setup time, which the model leaves out. It is within the 2 codes of ``model_agreement``, and measuring the setup in the model's line deck is not built.
+
+Layout script stopped at its cleanup
+   The first clean-clone run without ``PYTHONDONTWRITEBYTECODE`` in the environment stopped in ``make layout``: the kit's PCell imports wrote a ``__pycache__`` folder into the script's scratch folder, and the cleanup removed files only. The script now removes the whole folder.
+
+Open bitline capacitor in the model
+   The planted fault ``tests/faults/bitline_capacitor_open.patch`` leaves the bl-side capacitor off its net in the layout. The event generator's bench catches it through ``eg_data_symmetry``: t_eg reads 78.9, 58.6 and 78.7 ns over three conversions at tt, 0.6 V (27 % skew against 0.12 % on the clean layout). The model's rerun on the faulted layout at tt and 25 C (``signoff sim signoff/keeprail.toml model`` on a patched copy) gave t_eg 80.0 ns reading 1 and 59.9 ns reading 0 at 0.6 V in its event generator deck, 28.8 % apart against 0.2 % on the clean layout, at the 31 rails that ran. Ten rails from 0.80 V up stopped with a time step too small three times, so the model printed no figures there. The model's rerun shows the moved t_eg in its deck, not in its printed rows.

@@ -1,0 +1,313 @@
+keeprail datasheet
+==================
+
+keeprail is a supply monitor for IHP SG13G2 that needs no reference. It turns the rail of an energy-harvesting sensor node (0.6 to 1.32 V, -40 to 85 C) into a thermometer code and, through its encoder, into a trimmed 7-bit code. A start edge launches a self-timed 6T cell and an sg13_lv inverter line together. The cell's read discharges a 0.6 pF bitline through its access and pull-down stack, and when it completes, a bank of 64 latches records how far the start edge has run down the line. The stack slows faster than the line's stages as the rail falls, so the code falls as the rail rises. Every block runs from the monitored rail, and there is no bandgap, comparator or bias current.
+
+Each figure below names the run that made it and whether it comes from the model, from the schematic or from the extracted layout of the event generator's core. "Extracted core" means that the event generator's analog core was simulated from its drawn layout and every other block from its schematic.
+
+Block diagram
+-------------
+
+::
+
+                                rail (vdd) powers every block
+
+  rst_n ---------+-------------------------------+------------------------------+
+                 |                               |                              |
+                 v                               v                              v
+           +------------+     go      +-------------------------+  stop  +-----------+
+  start -->| start tree |------------>| event generator         |------->| stop tree |--> done --+
+           |            |<------------| (core and control)      |        |           |           |
+           +------------+    ready    +-------------------------+        +-----------+           |
+                 |                                |                        ^       |             |
+                 | line_in                        +--> rbit           tail |       | clk, clkb   |
+                 v                                                         |       v             |
+           +---------------------------------------------------------+     |  +--------------+   |
+           | delay line: 130 stages                                  |-----+  | capture bank |   |
+           +---------------------------------------------------------+        | (64 latches) |   |
+               |tap0   |tap1   ...   |tap34     |tap35   ...   |tap63         |              |   |
+               +-------+-------------+----------+--------------+------------->|              |   |
+                                                                              +--------------+   |
+                                                                                     | therm[63:0]
+                                                                                     v           |
+                                                         clk, rst_n, trim[5:0] -->+---------+<---+
+                                                                                  | encoder |--> code[6:0], valid
+                                                                                  +---------+
+
+The start tree launches go and line_in together once the event generator has signalled ready after reset. The event generator writes the cell, restores both bitlines and reads the cell back, and its stop marks the end of the read. The line has 130 stages and 64 taps: every stage from 27 to 61 (tap0 to tap34), then each tap about 2.5 % further along the line than the one before, up to tap63 at stage 128. The stop tree turns stop into 12 clock pairs that close the latches, and raises done. The encoder (``rtl/keeprail_encoder.sv``) synchronises done, registers therm, removes single bubbles, counts the bits set and adds the trim.
+
+Pins
+----
+
+The analog macro is the subcircuit ``keeprail`` in ``ip/keeprail.sp``. Its pins are, in this order:
+
+::
+
+  .subckt keeprail start rst_n done rbit
+  + therm0 therm1 ... therm63
+  + vdd_start vdd_eg vdd_line vdd_stop vdd_cap vss
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - start
+     - input
+     - A rising edge starts a conversion. Keep it high until valid rises, then lower it.
+   * - rst_n
+     - input
+     - Low forces idle, writes 0 into the cell, clears rbit and holds the line empty.
+   * - done
+     - output
+     - High while therm holds a captured code.
+   * - rbit
+     - output
+     - Value read back in the last conversion.
+   * - therm0 to therm63
+     - output
+     - Bit i is high when the start edge had passed tap i at capture. Held while done is high.
+   * - vdd_start, vdd_eg, vdd_line, vdd_stop, vdd_cap
+     - supply
+     - The monitored rail, one pin a block so that each can be metered. Join them in the integration.
+   * - vss
+     - supply
+     - Ground.
+
+The encoder ``keeprail_encoder`` has these ports:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - Node clock, 50 MHz.
+   * - rst_n
+     - input
+     - Asynchronous reset, active low. Connect it to the macro's rst_n.
+   * - done, therm[63:0]
+     - input
+     - From the macro.
+   * - trim[5:0]
+     - input
+     - Signed code offset, found once at 0.8 V and 25 C.
+   * - code[6:0]
+     - output
+     - Bits set, after bubble removal, plus trim, saturated to 0 and 127.
+   * - valid
+     - output
+     - Rises when code is registered and falls after done has fallen.
+
+Every output of the macro was loaded with a kit inv_1 input and 10 fF of wire in the testbenches. Drive start and rst_n from a kit buffer or a gate of similar strength.
+
+Conversion protocol
+-------------------
+
+The protocol is four-phase:
+
+1. Hold rst_n low while the rail ramps and for at least 600 ns after the rail is up. This is one traversal of the line at ss_cold, 0.6 V, so the line is flushed of what power-up left in it.
+2. Raise start at least 150 ns after rst_n has risen, and only while done and valid are both low. The event generator raises its internal ready at most 82 ns after rst_n (ss_cold, 0.6 V, ``signoff sim signoff/eventgen.toml eventgen``), and the start tree holds an earlier start until then.
+3. done rises when therm has been captured. The encoder registers therm four clocks after done rises (two in its synchroniser and WAIT = 2 more), gives the count and add four clocks (COUNT_WAIT = 4), then registers the code and raises valid, about ten clocks after done.
+4. Lower start once valid has risen. done falls after start has fallen, the event generator has returned to idle and the start edge has left the line's tail. valid falls after the synchronised done has fallen.
+
+To recover a stalled conversion, hold rst_n low for at least 600 ns. start may stay high meanwhile. The reset recovery bench (``signoff sim signoff/keeprail.toml recover --corner tt``) resets inside a conversion with start held high and reads the same code before and after.
+
+.. list-table:: Conversion time, start rising to done rising (``signoff sim signoff/keeprail.toml convert`` at the five corners, extracted core)
+   :header-rows: 1
+
+   * - Rail
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+     - Limit
+   * - 0.6 V
+     - 92.7 ns
+     - 402.9 ns
+     - 35.7 ns
+     - 166.1 ns
+     - 65.3 ns
+     - 1000 ns
+   * - 1.2 V
+     - 7.2 ns
+     - 9.1 ns
+     - 5.8 ns
+     - 7.2 ns
+     - 7.3 ns
+     - 20 ns
+
+Encoder clock against the rail
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The encoder runs from the monitored rail. The kit's Liberty covers 1.08 V and above, where the encoder closes at 50 MHz at the slow and fast corners with a 5 % derate (``bash flow/run.sh``: 0 routing and antenna violations, worst slack 0.36 ns at the slow corner and 0.099 ns at the fast corner, both hold). Below 1.08 V it is not timed by Liberty. Its worst count path (therm register to code), its worst control path (the therm register's load enable) and its worst hold path were taken from the routed netlist with its wire capacitance and simulated in ngspice with the kit's standard-cell netlists (``python3 flow/lowrail.py`` after ``bash flow/run.sh``). The count path has COUNT_WAIT = 4 clocks, so the least clock period is the larger of the control path's period and a quarter of the count path's.
+
+.. list-table:: Least clock period of the encoder against the rail (ngspice, routed netlist)
+   :header-rows: 1
+
+   * - Rail
+     - Corner
+     - Count path
+     - Control path
+     - Hold margin
+     - Highest clock
+   * - 0.6 V
+     - ss, -40 C
+     - 210.8 ns
+     - 74.8 ns
+     - 12.6 ns
+     - 13 MHz
+   * - 0.6 V
+     - sf, -40 C
+     - 90.0 ns
+     - 22.1 ns
+     - 5.9 ns
+     - 44 MHz
+   * - 0.6 V
+     - tt, 25 C
+     - 52.2 ns
+     - 17.6 ns
+     - 3.4 ns
+     - 50 MHz
+   * - 0.8 V
+     - ss, -40 C
+     - 23.8 ns
+     - 8.9 ns
+     - 1.6 ns
+     - 50 MHz
+   * - 1.08 V
+     - ss, -40 C
+     - 6.9 ns
+     - 2.7 ns
+     - 0.5 ns
+     - 50 MHz, and timed by the flow from here up
+
+At 50 MHz the encoder therefore works from 0.8 V up at ss, -40 C, the slowest corner simulated, and at 0.6 V at tt. Below 0.8 V on the slow corners, clock it at 13 MHz or less (a divided node clock), or hold the rail above 0.8 V while you read it. Hold margins are positive at every rail, so a slow clock is always safe. Release rst_n in step with clk, since the encoder has no reset synchroniser of its own.
+
+Code against rail
+-----------------
+
+The code is the number of therm bits set. At tt and 25 C (``signoff sim signoff/keeprail.toml convert``, extracted core), with the spread over the five corners, each at its own temperature:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rail
+     - 0.6 V
+     - 0.8 V
+     - 0.9 V
+     - 1.2 V
+   * - Code at tt, 25 C
+     - 48
+     - 35
+     - 29
+     - 19
+   * - Least and largest over the corners
+     - 41 (fs_hot) to 59 (sf_cold)
+     - 30 to 37
+     - 26 to 31
+     - 17 to 20
+
+Neighbouring rails are at least 4 codes apart at every corner (fs_hot) and the mean step from 0.6 to 0.9 V is at most 20 mV (ff_hot and fs_hot), against limits of 1 code and 30 mV. No bubble was seen at any rail or corner.
+
+.. image:: code_vs_rail.png
+
+The plot comes from the model at 25 C, in 20 mV steps (``make plots``, which runs ``signoff sim signoff/keeprail.toml model`` at the five corners and -40, 25 and 85 C, extracted core). The model reads one code above the whole circuit at 0.8 V at four corners and two above at fs_hot (``agree``), because it leaves out the capture latch's setup time.
+
+Error after trim
+----------------
+
+The code is decoded to a rail through the typical transfer (tt, 25 C, ``model/decode.csv``). The trim is the code offset, set on trim[5:0], that makes the code read 0.8 V at 0.8 V and 25 C. The error after trim is the worst difference between the decoded and the true rail over 0.6 to 1.0 V.
+
+.. list-table:: Worst error after trim over 0.6 to 1.0 V (model, ``make plots``, extracted core)
+   :header-rows: 1
+
+   * - Corner
+     - Trim (codes)
+     - -40 C
+     - 25 C
+     - 85 C
+   * - tt
+     - 0
+     - 93 mV
+     - 10 mV
+     - 99 mV
+   * - ss_cold
+     - +3
+     - 72 mV
+     - 32 mV
+     - 93 mV
+   * - ff_hot
+     - 0
+     - 148 mV
+     - 53 mV
+     - 72 mV
+   * - sf_cold
+     - +1
+     - 110 mV
+     - 35 mV
+     - 93 mV
+   * - fs_hot
+     - 0
+     - 112 mV
+     - 32 mV
+     - 89 mV
+
+The worst is 148 mV at ff_hot, -40 C, against the specification's 60 mV. At 25 C the error stays within 53 mV at every corner, and the rest comes from temperature. The model's code is monotonic in 20 mV steps from 0.6 to 1.32 V at every corner and temperature (0 reversals).
+
+.. image:: error_after_trim.png
+
+The error after trim misses the specification's 60 mV. Every structure of the kit that was measured slows with temperature at close to the same rate as with the rail, so a one-point trim leaves the rail read moving by 1 to 2 mV/K. The design notes give the three line designs that were tried.
+
+Other figures
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+     - Run and source
+   * - Energy per conversion at 1.2 V
+     - at most 6 pJ
+     - 6.61 pJ at tt (6.59 to 6.74 pJ over the corners); missed
+     - ``signoff sim signoff/keeprail.toml convert``, extracted core. Event generator 2.51 pC, line 1.56 pC, stop tree 0.88 pC, capture bank 0.50 pC, start tree 0.08 pC.
+   * - Idle current at 1.32 V, 85 C, ff
+     - at most 2 uA
+     - 1.14 uA
+     - ``signoff sim signoff/keeprail.toml idle --corner ff_hot``, extracted core, current averaged 200 ns after a conversion
+   * - Encoder leakage at 1.32 V, 85 C, ff
+     - reported
+     - 7.3 uA
+     - The same run, with the synthesised encoder (1139 kit cells) held in reset on its own supply
+   * - Sigma of the rail read at 0.6 V before trim
+     - at most 45 mV
+     - 22.0 mV
+     - ``mismatch``, 30 fixed-seed samples of the event generator and a line segment at tt, extracted core, in the clean-clone ``.ci/run`` of the 125-stage build (the segment is the same in the 130-stage line)
+   * - Edge jitter, an estimate
+     - reported
+     - 93 ps at tt, 25 C; at most 235 ps (ss, -40 C)
+     - Model: output noise over slope from .noise of one line stage and of the read, summed over the stages passed. It is not a transient noise run and is likely high, because a stage held at its switching point integrates its full noise.
+   * - Code difference between the two data states
+     - 2 % of t_eg
+     - 0.12 % at tt, 0.6 V; at most 0.27 % in the model
+     - ``signoff sim signoff/eventgen.toml eventgen``, extracted core; model at every corner and temperature
+   * - Area
+     - 
+     - Event generator core 1549 um\ :sup:`2`. Encoder 18,100 um\ :sup:`2` of cells in a 66,000 um\ :sup:`2` block at 35 % utilisation.
+     - ``layout/eventgen.py``; ``bash flow/run.sh``. The other blocks are not drawn yet.
+
+
+Layout
+------
+
+The event generator's analog core (``ip/eg_core.sp``) is drawn by ``layout/eventgen.py`` in 43.2 by 35.9 um (1549 um\ :sup:`2`), with the cell mirror-symmetric, the bitlines side by side and the two MIM capacitors matched. DRC is clean and LVS matches (``signoff run signoff/eventgen.toml``). The event generator's control, the start tree, the line, the stop tree and the capture bank are not drawn yet.
+
+.. image:: eg_core_layout.png
+
+The plots are made by ``python3 doc/plots.py`` from the model runs named above, and the layout picture by ``python3 layout/eventgen.py --png doc/eg_core_layout.png``.

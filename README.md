@@ -138,7 +138,7 @@ The datasheet (`doc/datasheet.rst`) gives every figure with the run that made it
 | Sigma before trim, 0.6 V | at most 45 mV | tt, 30 samples | 22.0 mV | met |
 | Event generator alone at 0.6 V | 0 errors, data skew at most 2 % | every corner, extracted core | 0, 0.12 % at tt; DRC 0, LVS matched, 1549 um2 | met (`signoff/eventgen.toml`) |
 | Code reversals, 0.6 to 1.32 V | 0 | model, every corner, -40, 25 and 85 C | 0 | met |
-| Error after trim, 0.6 to 1.0 V | at most 60 mV | model, every corner, -40, 25 and 85 C | 110 mV (sf_cold, -40 C); 10.3 mV at tt, 25 C | missed, pending |
+| Error after trim, 0.6 to 1.0 V | at most 60 mV | model, every corner, -40, 25 and 85 C | 148 mV (ff_hot, -40 C); 10.3 mV at tt, 25 C | missed, pending |
 | Model against the circuit at 0.8 V | at most 2 codes | every corner | 2 (fs_hot), 1 elsewhere | met |
 | Encoder testbench and reset test | 0 errors, 0 unknown outputs | Icarus | 0 and 0 | met |
 | Encoder routing, slack at slow and fast Liberty, 5 % derate | 0, at least 0 ns | OpenROAD flow | 0, 0.36 ns, 0.099 ns (`bash flow/run.sh`) | met |

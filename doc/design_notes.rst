@@ -305,6 +305,8 @@ CPU time with KLU
    * - event generator bench, one corner
      - about 20 s
 
+The benches added with the encoder and the model took, one core each on a machine shared with other runs: the model 10 to 11.5 minutes a corner and temperature (440 to 520 s of it in the event generator's deck), agree 2 to 3 minutes a corner, idle at ff_hot 1238 s of CPU with the encoder's 9500 devices against 167 s without them, the encoder's flow 7 minutes of CPU on 2 threads, and the logic bench under a second.
+
 The clean-clone ``.ci/run`` of the 125-stage build took about 40 minutes on 8 cores: 141 s for the transfer table, about 2 minutes for ``signoff/eventgen.toml`` with its two planted faults (88 s), 2100 s for the whole-circuit rows of ``signoff/keeprail.toml``, and the tests. No planted fault reruns a whole-circuit bench any more.
 
 ``reltol=1e-3`` was not tried against the 1e-4 figures in this revision.

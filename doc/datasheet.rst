@@ -283,8 +283,8 @@ Other figures
      - ``signoff sim signoff/keeprail.toml idle --corner ff_hot``, extracted core, current averaged 200 ns after a conversion
    * - Encoder leakage at 1.32 V, 85 C, ff
      - reported
-     - 7.3 uA
-     - The same run, with the synthesised encoder (1139 kit cells) held in reset on its own supply
+     - 8.8 uA
+     - idle in the clean-clone ``.ci/run``, with the synthesised encoder held in reset on its own supply (7.3 uA before its therm register got a load flop of its own)
    * - Sigma of the rail read at 0.6 V before trim
      - at most 45 mV
      - 22.0 mV

@@ -178,14 +178,54 @@ def test_paths_reject_bad_report(name):
         lowrail.read_paths(CASES / name)
 
 
-def test_wire_caps_in_farads():
-    caps = lowrail.read_wire_caps(CASES / "flow_wires.spef")
+# write the wire parasitics at test time, since no extraction output is committed
+WIRES = """*SPEF "ieee 1481-1999"
+*DESIGN "tiny"
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*NAME_MAP
+*1 a
+*2 n\\[0\\]
+*3 _1_
+
+*PORTS
+a I
+
+*D_NET *1 0.002
+*CONN
+*P a I
+*END
+
+*D_NET *2 0.0045
+*CONN
+*I _2_:Y O
+*END
+
+*D_NET *3 0.0005
+*CONN
+*I inv:Y O
+*END
+"""
+WIRES_NO_UNIT = """*SPEF "ieee 1481-1999"
+*D_NET *1 0.002
+"""
+
+
+def test_wire_caps_in_farads(tmp_path):
+    (tmp_path / "wires.spef").write_text(WIRES)
+    caps = lowrail.read_wire_caps(tmp_path / "wires.spef")
     assert caps["a"] == pytest.approx(2e-15)
     assert caps["n[0]"] == pytest.approx(4.5e-15)
     assert caps["_1_"] == pytest.approx(0.5e-15)
 
 
-@pytest.mark.parametrize("name", ["missing.spef", "flow_wires_no_unit.spef"])
-def test_wire_caps_reject_bad_input(name):
+@pytest.mark.parametrize("text", [None, WIRES_NO_UNIT])
+def test_wire_caps_reject_bad_input(tmp_path, text):
+    path = tmp_path / "wires.spef"
+    if text is not None:
+        path.write_text(text)
     with pytest.raises(lowrail.TimingError):
-        lowrail.read_wire_caps(CASES / name)
+        lowrail.read_wire_caps(path)

@@ -10,6 +10,7 @@ import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -58,6 +59,8 @@ TIMED_STAGES = range(4, 11)
 SLOPE_STAGES = range(5, 9)
 SLOPE_LEVELS = (0.45, 0.55)
 TRIES = 3
+EG_PARTS = 3
+SHUNT = "1e12"
 NOISE_POINTS = 20
 NOISE_BAND = (1e3, 1e12)
 
@@ -112,11 +115,12 @@ def setting_from_env(env=os.environ):
 
 @dataclass(frozen=True)
 class Point:
-    """A rail and temperature; each retry lengthens the windows or, after a time step too small, the steps."""
+    """A rail and temperature; each retry lengthens the windows, shortens the steps or shunts the nodes."""
     rail: float
     temp: float
     scale: int = 1
     fine: int = 1
+    shunt: bool = False
 
     @property
     def stretch(self):
@@ -158,13 +162,25 @@ def deck_head(title, setting):
             ".option noopiter\n")
 
 
+def in_order(points):
+    """Points with a shunt go last, so that the option cannot reach a point without one."""
+    return sorted(points, key=lambda point: point.shunt)
+
+
 def section(kind, point, body):
-    """One point of a batched deck: set the rail and temperature, reload, run."""
+    """One point of a batched deck: set the rail and temperature, reload, run.
+
+    A point whose operating point failed runs again with every node shunted
+    to ground through 1 Tohm, which takes about 1 pA from a node. A node that
+    is only a capacitor plate, as on a layout with an open capacitor, has no
+    DC path otherwise.
+    """
     return (f"echo begin {kind} {point.rail:.2f} {point.temp:g}\n"
             + f"alterparam vdd={point.rail:.4f}\n"
             + "".join(f"alterparam {name}={value}\n" for name, value in body.get("params", {}).items())
             + "reset\n"
             + f"option temp={point.temp:g}\n"
+            + (f"option rshunt={SHUNT}\n" if point.shunt else "")
             + f"echo point {kind} {point.rail:.2f} {point.temp:g}\n"
             + body["run"]
             + body["measures"])
@@ -218,7 +234,7 @@ def eg_deck(setting, points):
         ".save v(go) v(line_in) v(stop) v(rbit) v(ready) v(xeg.wl)\n"
         ".control\n"
         "set num_threads=1\n")
-    for point in points:
+    for point in in_order(points):
         times = eg_times(setting, point)
         half = f"{point.rail / 2:.6g}"
         step = guess(setting, point) * point.stretch / EG_STEPS / point.split
@@ -312,7 +328,7 @@ def line_deck(setting, points):
     lines.append("\n.save " + " ".join(f"v(t{k}) v(u{k})" for k in range(1, LINE_STAGES + 1))
                  + " v(stop) v(clk0)\n")
     lines.append(".control\nset num_threads=1\n")
-    for point in points:
+    for point in in_order(points):
         stage = guess(setting, point) / guess_count(point.rail) * point.stretch
         half = f"{point.rail / 2:.6g}"
         run = (f"tran {spice_time(stage / LINE_STEPS / point.split)} "
@@ -400,7 +416,7 @@ def noise_deck(setting, points):
         "\n"
         ".control\n"
         "set num_threads=1\n")
-    for point in points:
+    for point in in_order(points):
         half = point.rail / 2
         spectrum = spectrum_name(point)
         # A stage's gain near -40 C reaches about 100, so a coarse sweep finds the
@@ -522,81 +538,125 @@ def split_log(text, kind):
 
 
 def run_ngspice(folder, name, deck):
+    """Run one deck in its folder and return its log text, exit status and seconds.
+
+    Both streams are line-buffered, because ngspice writes its errors to
+    stderr unbuffered and its echo lines to a buffered stdout, and a log
+    file would otherwise hold an error ahead of the point that raised it.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     start = time.monotonic()
     with open(folder / f"{name}.log", "w") as log:
         try:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdin=subprocess.DEVNULL,
-                                  stdout=log, stderr=subprocess.STDOUT)
+            done = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", path.name], cwd=folder,
+                                  stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
         except FileNotFoundError:
+            raise ModelError("stdbuf or ngspice not found")
+        if done.returncode == 127:
             raise ModelError("ngspice not found")
     text = (folder / f"{name}.log").read_text(errors="replace")
     return text, done.returncode, time.monotonic() - start
 
 
-def run_points(setting, kind, points, deck_of, point_of):
-    """Run points in one batched deck, then again those whose window was short or whose step was too large.
+OP_FAILED = ("transient op failed", "operating point could not be simulated")
 
-    ngspice exits with status 1 after a failed measure or an aborted run. That
-    status is accepted only when some point of the run is to be run again.
+
+def next_try(point, errors):
+    """The point to run again after ngspice errors, or None when they are not a known failure."""
+    lowered = [error.lower() for error in errors]
+    if any(mark in error for error in lowered for mark in OP_FAILED):
+        return None if point.shunt else Point(point.rail, point.temp, point.scale, point.fine, True)
+    if any("timestep too small" in error for error in lowered):
+        return Point(point.rail, point.temp, point.scale, point.fine + 1, point.shunt)
+    return None
+
+
+def run_part(kind, folder, points, deck_of, point_of, last):
+    """Run one batched deck and sort its points into results and points to run again."""
+    text, status, spent = run_ngspice(folder, kind, deck_of(points))
+    where = f"{folder / kind}.log"
+    if status not in (0, 1):
+        raise ModelError(f"{where}: ngspice exit status {status}")
+    pieces = split_log(text, kind)
+    results, retry = {}, []
+    for point in points:
+        if point.key not in pieces:
+            raise ModelError(f"{where}: no results for {kind} at {point.tag()}")
+        reload_text, point_text = pieces[point.key]
+        values, failed, errors = sweeps.parse_log(point_text)
+        errors += sweeps.parse_log(reload_text)[2]
+        if errors:
+            again = next_try(point, errors)
+            if again is None or last:
+                raise ModelError(f"{where}: {kind} at {point.tag()}: {'; '.join(errors[:3])}")
+            retry.append(again)
+            continue
+        temps = {float(t) for t in TEMP_LINE.findall(point_text)}
+        if temps != {point.temp}:
+            raise ModelError(f"{where}: {kind} at {point.tag()} ran at {sorted(temps)} C")
+        try:
+            results[point.key] = point_of(values, failed, point, point_text, folder)
+        except (RetryError, sweeps.MeasureError) as error:
+            if last:
+                raise ModelError(str(error))
+            retry.append(Point(point.rail, point.temp, point.scale + 1, point.fine, point.shunt))
+    if status != 0 and not retry:
+        raise ModelError(f"{where}: ngspice exit status {status} with every point read")
+    return results, retry, spent
+
+
+def run_points(setting, kind, points, deck_of, point_of, parts=1):
+    """Run points in batched decks, then again those whose window was short or whose run failed.
+
+    The points are dealt over parts, each its own ngspice run in its own
+    folder. ngspice exits with status 1 after a failed measure or an aborted
+    run. That status is accepted only when some point of the run is to be run
+    again.
     """
     results = {}
     pending = list(points)
     seconds = 0.0
     for attempt in range(1, TRIES + 1):
         name = f"{kind}_{attempt}"
-        text, status, spent = run_ngspice(setting.folder, name, deck_of(pending))
-        seconds += spent
-        if status not in (0, 1):
-            raise ModelError(f"{setting.folder / name}.log: ngspice exit status {status}")
-        pieces = split_log(text, kind)
+        shares = [pending[n::parts] for n in range(parts) if pending[n::parts]]
+        folders = [setting.folder / (name if len(shares) == 1 else f"{name}_{n + 1}") for n in range(len(shares))]
+        with ThreadPoolExecutor(max_workers=len(shares)) as pool:
+            runs = [pool.submit(run_part, kind, folder, share, deck_of, point_of, attempt == TRIES)
+                    for folder, share in zip(folders, shares)]
+            outcomes = [run.result() for run in runs]
         retry = []
-        for point in pending:
-            if point.key not in pieces:
-                raise ModelError(f"{name}.log: no results for {kind} at {point.tag()}")
-            reload_text, point_text = pieces[point.key]
-            values, failed, errors = sweeps.parse_log(point_text)
-            errors += sweeps.parse_log(reload_text)[2]
-            if any("timestep too small" in error.lower() for error in errors):
-                if attempt == TRIES:
-                    raise ModelError(f"{name}.log: {kind} at {point.tag()}: time step too small")
-                retry.append(Point(point.rail, point.temp, point.scale, point.fine + 1))
-                continue
-            if errors:
-                raise ModelError(f"{name}.log: {kind} at {point.tag()}: {'; '.join(errors[:3])}")
-            temps = {float(t) for t in TEMP_LINE.findall(point_text)}
-            if temps != {point.temp}:
-                raise ModelError(f"{name}.log: {kind} at {point.tag()} ran at {sorted(temps)} C")
-            try:
-                results[point.key] = point_of(values, failed, point, point_text)
-            except (RetryError, sweeps.MeasureError) as error:
-                if attempt == TRIES:
-                    raise ModelError(str(error))
-                retry.append(Point(point.rail, point.temp, point.scale + 1, point.fine))
-        if status != 0 and not retry:
-            raise ModelError(f"{setting.folder / name}.log: ngspice exit status {status} with every point read")
-        print(f"{kind}: {len(pending) - len(retry)} of {len(pending)} points in {spent:.0f} s"
+        for found, again, spent in outcomes:
+            results.update(found)
+            retry += again
+            seconds += spent
+        longest = max(spent for _, _, spent in outcomes)
+        print(f"{kind}: {len(pending) - len(retry)} of {len(pending)} points in {longest:.0f} s"
+              + (f" on {len(shares)} runs" if len(shares) > 1 else "")
               + (f", {len(retry)} to run again" if retry else ""), flush=True)
         if not retry:
             return results, seconds
-        pending = retry
+        pending = sorted(retry, key=lambda point: point.key)
     raise ModelError(f"{kind}: points left after {TRIES} tries")
 
 
 def simulate(setting, points, noise=True):
-    eg, eg_seconds = run_points(setting, "eg", points, lambda p: eg_deck(setting, p),
-                                lambda v, f, p, t: eg_point(v, f, setting, p))
-    line, line_seconds = run_points(setting, "line", points, lambda p: line_deck(setting, p),
-                                    lambda v, f, p, t: line_point(v, f, p))
-    noise_results = {}
-    noise_seconds = 0.0
-    if noise:
-        noise_results, noise_seconds = run_points(
-            setting, "noise", points, lambda p: noise_deck(setting, p),
-            lambda v, f, p, t: noise_point(v, f, p, setting.folder, t))
-    print(f"simulated in {eg_seconds + line_seconds + noise_seconds:.0f} s (event generator {eg_seconds:.0f} s, "
-          f"line {line_seconds:.0f} s" + (f", noise {noise_seconds:.0f} s)" if noise else ")"), flush=True)
+    """Run the event generator's parts, the line and the noise side by side, one thread each."""
+    start = time.monotonic()
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        eg_run = pool.submit(run_points, setting, "eg", points, lambda p: eg_deck(setting, p),
+                             lambda v, f, p, t, d: eg_point(v, f, setting, p), parts=EG_PARTS)
+        line_run = pool.submit(run_points, setting, "line", points, lambda p: line_deck(setting, p),
+                               lambda v, f, p, t, d: line_point(v, f, p))
+        noise_run = pool.submit(run_points, setting, "noise", points, lambda p: noise_deck(setting, p),
+                                lambda v, f, p, t, d: noise_point(v, f, p, d, t)) if noise else None
+        eg, eg_seconds = eg_run.result()
+        line, line_seconds = line_run.result()
+        noise_results, noise_seconds = noise_run.result() if noise else ({}, 0.0)
+    print(f"simulated in {time.monotonic() - start:.0f} s, ngspice runs {eg_seconds + line_seconds + noise_seconds:.0f} s "
+          f"in all (event generator {eg_seconds:.0f} s, line {line_seconds:.0f} s"
+          + (f", noise {noise_seconds:.0f} s)" if noise else ")"), flush=True)
     return eg, line, noise_results
 
 

@@ -71,6 +71,56 @@ def test_truncated_eg_log_is_run_again():
         model.eg_point(values, failed, TT, model.Point(0.6, 25.0))
 
 
+def test_failed_operating_point_is_run_again_shunted():
+    point = model.Point(0.6, 25.0, scale=2)
+    again = model.next_try(point, ["Error: Transient op failed, timestep too small"])
+    assert again == model.Point(0.6, 25.0, scale=2, fine=1, shunt=True)
+    assert model.next_try(again, ["Error: Transient op failed, timestep too small"]) is None
+
+
+def test_time_step_too_small_is_run_again_finer():
+    point = model.Point(0.6, 25.0, shunt=True)
+    again = model.next_try(point, ["doAnalyses: TRAN:  Timestep too small; trouble with node vdd"])
+    assert again == model.Point(0.6, 25.0, fine=2, shunt=True)
+
+
+def test_other_errors_are_not_run_again():
+    assert model.next_try(model.Point(0.6, 25.0), ["Error: unknown subckt: eg_core"]) is None
+
+
+def test_shunt_goes_last_and_only_where_asked():
+    points = [model.Point(0.7, 25.0, shunt=True), model.Point(0.8, 25.0), model.Point(0.6, 25.0)]
+    assert [p.rail for p in model.in_order(points)] == [0.8, 0.6, 0.7]
+    body = {"run": "tran 1n 10n\n", "measures": ""}
+    assert "rshunt" not in model.section("eg", points[1], body)
+    assert f"option rshunt={model.SHUNT}" in model.section("eg", points[0], body)
+
+
+def fake_run(text, status=1):
+    def run(folder, name, deck):
+        return text, status, 1.0
+    return run
+
+
+def test_part_with_a_failed_operating_point(monkeypatch, tmp_path):
+    text = log("model_eg.log").replace("point eg 0.60 25\n",
+                                       "point eg 0.60 25\nError: Transient op failed, timestep too small\n")
+    monkeypatch.setattr(model, "run_ngspice", fake_run(text))
+    points = [model.Point(0.8, 25.0), model.Point(0.6, 25.0)]
+    found, retry, _ = model.run_part("eg", tmp_path, points, lambda p: "", lambda v, f, p, t, d: "ok", False)
+    assert found == {(0.8, 25.0): "ok"}
+    assert retry == [model.Point(0.6, 25.0, shunt=True)]
+    with pytest.raises(model.ModelError, match="0.60 V 25 C: Error: Transient op failed"):
+        model.run_part("eg", tmp_path, points, lambda p: "", lambda v, f, p, t, d: "ok", True)
+
+
+def test_part_with_every_point_read_but_a_bad_status_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(model, "run_ngspice", fake_run(log("model_eg.log")))
+    points = [model.Point(0.8, 25.0), model.Point(0.6, 25.0)]
+    with pytest.raises(model.ModelError, match="exit status 1 with every point read"):
+        model.run_part("eg", tmp_path, points, lambda p: "", lambda v, f, p, t, d: "ok", False)
+
+
 def test_rbit_not_alternating_fails():
     values, failed, _ = point_values("eg", 0.8)
     values["rbit2"] = 0.8

@@ -4,6 +4,8 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * rail through the source impedance, one metered supply a block
+* The encoder is left out because its devices would multiply the run time.
+* idle_encoder.sp meters its leakage in a short run of its own.
 vrail rail 0 pwl(0 0 10n 0 110n {vdd})
 rsrc rail vdd 10
 cdec vdd 0 100p
@@ -12,19 +14,6 @@ vmeg vdd vdd_eg 0
 vmline vdd vdd_line 0
 vmstop vdd vdd_stop 0
 vmcap vdd vdd_cap 0
-
-* encoder gates on their own metered supply
-* Every input is held low, so rst_n keeps the registers in reset and clk is stopped.
-.include ../build/encoder/keeprail_encoder.sp
-vmenc vdd vdd_enc 0
-xenc 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0
-+ enc_code0 enc_code1 enc_code2 enc_code3 enc_code4 enc_code5 enc_code6 enc_valid
-+ vdd_enc 0 keeprail_encoder
 
 * reset, then one conversion
 * The current is averaged over the last 200 ns of the transient, long after
@@ -35,7 +24,7 @@ vstart start_src 0 pwl(0 0 860n 0 860.5n {vdd} 1160n {vdd} 1160.5n 0)
 xbstart start start_src vdd 0 sg13g2_buf_1
 
 .save v(vdd) v(start) v(done) v(rbit)
-.save i(vmstart) i(vmeg) i(vmline) i(vmstop) i(vmcap) i(vmenc)
+.save i(vmstart) i(vmeg) i(vmline) i(vmstop) i(vmcap)
 .control
 set num_threads=1
 set filetype=ascii

@@ -99,30 +99,6 @@ def convert(folder):
     print(f"energy_1v2_pj = {energy * 1e12:.4g}")
 
 
-# idle
-
-def idle(folder):
-    waves = measure.read_raw(folder / "idle.raw")
-    time = measure.signal(waves, "time")
-    done = measure.signal(waves, "v(done)")
-    vdd = rail_of(waves)
-    falls = measure.crossings(time, done, vdd / 2, False)
-    if falls.size != 1:
-        raise measure.MeasureError(f"done fell {falls.size} times, expected once")
-    t1 = float(time[-1])
-    t0 = t1 - 200e-9
-    if t0 < falls[0] + 100e-9:
-        raise measure.MeasureError("idle window starts less than 100 ns after done fell")
-    total = 0.0
-    for block in BLOCKS:
-        current = measure.mean_current(time, measure.signal(waves, f"i(vm{block})"), t0, t1)
-        total += current
-        print(f"i_{block}_ua = {current * 1e6:.4g}")
-    print(f"i_idle_ua = {total * 1e6:.4g}")
-    leakage = measure.mean_current(time, measure.signal(waves, "i(vmenc)"), t0, t1)
-    print(f"encoder_leakage_ua = {leakage * 1e6:.4g}")
-
-
 # mismatch
 
 def mismatch(folder):
@@ -212,7 +188,7 @@ def eventgen(folder):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("func", "convert", "idle", "mismatch", "eventgen", "recover"))
+    parser.add_argument("bench", choices=("func", "convert", "mismatch", "eventgen", "recover"))
     args = parser.parse_args()
     try:
         globals()[args.bench](run_dir())

@@ -284,7 +284,7 @@ Other figures
    * - Encoder leakage at 1.32 V, 85 C, ff
      - reported
      - 8.8 uA
-     - idle in the clean-clone ``.ci/run``, with the synthesised encoder held in reset on its own supply (7.3 uA before its therm register got a load flop of its own)
+     - ``signoff sim signoff/keeprail.toml idle --corner ff_hot``, the synthesised encoder alone on the rail and held in reset, current averaged 110 to 310 ns after the rail settled (8.845 uA; 8.8 uA in the clean-clone ``.ci/run`` with the encoder inside the analog deck)
    * - Sigma of the rail read at 0.6 V before trim
      - at most 45 mV
      - 22.0 mV

@@ -307,6 +307,11 @@ CPU time with KLU
 
 The benches added with the encoder and the model took, one core each on a machine shared with other runs: the model 10 to 11.5 minutes a corner and temperature (440 to 520 s of it in the event generator's deck), agree 2 to 3 minutes a corner, idle at ff_hot 1238 s of CPU with the encoder's 9500 devices against 167 s without them, the encoder's flow 7 minutes of CPU on 2 threads, and the logic bench under a second.
 
+The clean-clone run with these benches took 66 minutes. Its sign-off of keeprail kept all 8 cores busy for 50 of its 55 minutes, so only less CPU shortens it. Two changes followed:
+
+- The model deals its event generator's points over three ngspice runs and runs them beside the line and noise decks, each in a folder of its own. At tt and 25 C it finished in 184 s instead of about 11 minutes, with 718 s of CPU in all and the same figures (``signoff sim signoff/keeprail.toml model --corner tt --at temp=25``). This shortens a corner's run, not the CPU that CI needs.
+- The idle bench runs the encoder in a deck of its own, 420 ns long, instead of through the whole 2.2 us analog run. At ff_hot the analog deck took 176 s of CPU and the encoder deck 115 s, and the figures were 1.138 uA and 8.845 uA as before (``signoff sim signoff/keeprail.toml idle --corner ff_hot``). The encoder deck run to 2.2 us read 8.816 uA over its last 200 ns.
+
 The clean-clone ``.ci/run`` of the 125-stage build took about 40 minutes on 8 cores: 141 s for the transfer table, about 2 minutes for ``signoff/eventgen.toml`` with its two planted faults (88 s), 2100 s for the whole-circuit rows of ``signoff/keeprail.toml``, and the tests. No planted fault reruns a whole-circuit bench any more.
 
 ``reltol=1e-3`` was not tried against the 1e-4 figures in this revision.
@@ -420,4 +425,4 @@ Layout script stopped at its cleanup
    The first clean-clone run without ``PYTHONDONTWRITEBYTECODE`` in the environment stopped in ``make layout``: the kit's PCell imports wrote a ``__pycache__`` folder into the script's scratch folder, and the cleanup removed files only. The script now removes the whole folder.
 
 Open bitline capacitor in the model
-   The planted fault ``tests/faults/bitline_capacitor_open.patch`` leaves the bl-side capacitor off its net in the layout. The event generator's bench catches it through ``eg_data_symmetry``: t_eg reads 78.9, 58.6 and 78.7 ns over three conversions at tt, 0.6 V (27 % skew against 0.12 % on the clean layout). The model's rerun on the faulted layout at tt and 25 C (``signoff sim signoff/keeprail.toml model`` on a patched copy) gave t_eg 80.0 ns reading 1 and 59.9 ns reading 0 at 0.6 V in its event generator deck, 28.8 % apart against 0.2 % on the clean layout, at the 31 rails that ran. Ten rails from 0.80 V up stopped with a time step too small three times, so the model printed no figures there. The model's rerun shows the moved t_eg in its deck, not in its printed rows.
+   The planted fault ``tests/faults/bitline_capacitor_open.patch`` leaves the bl-side capacitor off its net in the layout. The event generator's bench catches it through ``eg_data_symmetry``: t_eg reads 78.9, 58.6 and 78.7 ns over three conversions at tt, 0.6 V (27 % skew against 0.12 % on the clean layout). The model's first rerun on the faulted layout stopped with a time step too small at ten rails from 0.80 V up, three times over. The failure was the operating point, because the capacitor's loose plate is a node with no DC path. The model ran these points again with shorter steps, which cannot help an operating point. Its log had also put part of each failure's text under the rail before, because ngspice writes its errors unbuffered and its echo lines through a buffered stdout. The model now runs ngspice with both streams line-buffered, and runs a point whose operating point failed again with every node shunted to ground through 1 Tohm. The rerun at tt and 25 C (``signoff sim signoff/keeprail.toml model`` on a patched copy) then finished at every rail, 6 of them shunted, and printed t_eg_skew_pct = 28.8 against 0.19 on the clean layout and trim_error_mv = 423 against 10.3. ``model_data_symmetry`` holds the model's skew at tt and 25 C to 2 %, and the fault's entry in ``signoff/keeprail.toml`` reruns that row.

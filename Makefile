@@ -39,7 +39,7 @@ sweeps:
 crossings: layout
 	$(PYTHON) bench/crossings.py --jobs 4
 
-# rebuild the model's typical decode at tt and 25 C into model/decode.csv (about 4 minutes on 5 cores)
+# rebuild the model's typical decode at tt and 25 C into model/decode.csv (about 2 minutes on 8 cores)
 decode: layout
 	rm -rf build/model/decode
 	-signoff sim signoff/keeprail.toml model --corner tt --at temp=25 -j 1 --out build/model/decode

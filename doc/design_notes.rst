@@ -309,7 +309,7 @@ The benches added with the encoder and the model took, one core each on a machin
 
 The clean-clone run with these benches took 66 minutes. Its sign-off of keeprail kept all 8 cores busy for 50 of its 55 minutes, so only less CPU shortens it. Two changes followed:
 
-- The model deals its event generator's points over three ngspice runs and runs them beside the line and noise decks, each in a folder of its own. At tt and 25 C it finished in 184 s instead of about 11 minutes, with 718 s of CPU in all and the same figures (``signoff sim signoff/keeprail.toml model --corner tt --at temp=25``). This shortens a corner's run, not the CPU that CI needs.
+- The model deals its event generator's points over six ngspice runs and its line points over two, and runs them beside the noise deck, each in a folder of its own. At tt and 25 C it finished in 79 s instead of about 11 minutes, with 563 s of CPU in all and the same figures (``signoff sim signoff/keeprail.toml model --corner tt --at temp=25``). This shortens a corner's run, not the CPU that CI needs.
 - The idle bench runs the encoder in a deck of its own, 420 ns long, instead of through the whole 2.2 us analog run. At ff_hot the analog deck took 176 s of CPU and the encoder deck 115 s, and the figures were 1.138 uA and 8.845 uA as before (``signoff sim signoff/keeprail.toml idle --corner ff_hot``). The encoder deck run to 2.2 us read 8.816 uA over its last 200 ns.
 
 The clean-clone ``.ci/run`` of the 125-stage build took about 40 minutes on 8 cores: 141 s for the transfer table, about 2 minutes for ``signoff/eventgen.toml`` with its two planted faults (88 s), 2100 s for the whole-circuit rows of ``signoff/keeprail.toml``, and the tests. No planted fault reruns a whole-circuit bench any more.

@@ -59,7 +59,8 @@ TIMED_STAGES = range(4, 11)
 SLOPE_STAGES = range(5, 9)
 SLOPE_LEVELS = (0.45, 0.55)
 TRIES = 3
-EG_PARTS = 3
+EG_PARTS = 6
+LINE_PARTS = 2
 SHUNT = "1e12"
 NOISE_POINTS = 20
 NOISE_BAND = (1e3, 1e12)
@@ -648,7 +649,7 @@ def simulate(setting, points, noise=True):
         eg_run = pool.submit(run_points, setting, "eg", points, lambda p: eg_deck(setting, p),
                              lambda v, f, p, t, d: eg_point(v, f, setting, p), parts=EG_PARTS)
         line_run = pool.submit(run_points, setting, "line", points, lambda p: line_deck(setting, p),
-                               lambda v, f, p, t, d: line_point(v, f, p))
+                               lambda v, f, p, t, d: line_point(v, f, p), parts=LINE_PARTS)
         noise_run = pool.submit(run_points, setting, "noise", points, lambda p: noise_deck(setting, p),
                                 lambda v, f, p, t, d: noise_point(v, f, p, d, t)) if noise else None
         eg, eg_seconds = eg_run.result()

@@ -47,7 +47,7 @@ decode: layout
 
 # run the model at every corner and temperature, then draw the datasheet's plots (about 40 minutes on 5 cores)
 plots: layout
-	signoff sim signoff/keeprail.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 5 --out build/datasheet
+	signoff sim signoff/keeprail.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 3 --out build/datasheet
 	$(PYTHON) doc/plots.py build/datasheet
 
 # build the transfer table for the sign-off corners in build/model

@@ -135,10 +135,11 @@ The datasheet (`doc/datasheet.rst`) gives every figure with the run that made it
 | Conversion at 0.6 V | at most 1000 ns | every corner | 403 ns (ss_cold) | met |
 | Conversion at 1.2 V | at most 20 ns | every corner | 9.1 ns (ss_cold) | met |
 | Energy at 1.2 V | at most 6 pJ | tt | 6.61 pJ | missed, pending |
-| Idle current, 1.32 V, 85 C | at most 2 uA | ff_hot | 1.14 uA (encoder leakage 8.8 uA beside it, clean-clone `.ci/run`) | met |
+| Idle current, 1.32 V, 85 C | at most 2 uA | ff_hot | 1.14 uA (encoder leakage 8.85 uA beside it, from its own deck) | met |
 | Sigma before trim, 0.6 V | at most 45 mV | tt, 30 samples | 22.0 mV | met |
 | Event generator alone at 0.6 V | 0 errors, data skew at most 2 % | every corner, extracted core | 0, 0.12 % at tt; DRC 0, LVS matched, 1549 um2 | met (`signoff/eventgen.toml`) |
 | Code reversals, 0.6 to 1.32 V | 0 | model, every corner, -40, 25 and 85 C | 0 | met |
+| Model's data skew of t_eg, 0.6 to 1.32 V | at most 2 % | model, tt, 25 C | 0.19 %; 28.8 % with the bl capacitor left open (planted fault) | met |
 | Error after trim, 0.6 to 1.0 V | at most 60 mV | model, every corner, -40, 25 and 85 C | 148 mV (ff_hot, -40 C); 10.3 mV at tt, 25 C | missed, pending |
 | Model against the circuit at 0.8 V | at most 2 codes | every corner | 2 (fs_hot), 1 elsewhere | met |
 | Encoder testbench and reset test | 0 errors, 0 unknown outputs | Icarus | 0 and 0 | met |

@@ -166,7 +166,7 @@ The encoder's code adds the trim to this count. Its clock at 50 MHz is timed fro
 | `make sweeps` | Runs the block sweeps behind the design notes (about 25 minutes, outside CI). |
 | `make crossings` | Runs each block's shortest testbench at the crossings (about 50 minutes on 4 cores, outside CI). |
 | `make decode` | Rebuilds the model's typical decode, `model/decode.csv` (about 2 minutes on 8 cores). |
-| `make plots` | Runs the model at every corner and temperature and draws the datasheet's plots (about 40 minutes on 5 cores). |
+| `make plots` | Runs the model at every corner and temperature and draws the datasheet's plots (about 20 minutes on 8 cores). |
 
 ## Documents
 

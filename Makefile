@@ -23,9 +23,10 @@ test: setup
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
-# draw the event generator's core into build/gds
+# draw the event generator's core and control into build/gds
 layout:
 	$(PYTHON) layout/eventgen.py
+	$(PYTHON) layout/eg_control.py
 
 # write the tap-plan netlists from ip/gen_taps.py
 generate:

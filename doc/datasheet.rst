@@ -110,7 +110,7 @@ Conversion protocol
 The protocol is four-phase:
 
 1. Hold rst_n low while the rail ramps and for at least 600 ns after the rail is up. This is one traversal of the line at ss_cold, 0.6 V, so the line is flushed of what power-up left in it.
-2. Raise start at least 150 ns after rst_n has risen, and only while done and valid are both low. The event generator raises its internal ready at most 82 ns after rst_n (ss_cold, 0.6 V, ``signoff sim signoff/eventgen.toml eventgen``), and the start tree holds an earlier start until then.
+2. Raise start at least 150 ns after rst_n has risen, and only while done and valid are both low. The event generator raises its internal ready at most 82 ns after rst_n (ss_cold, 0.6 V, ``signoff sim signoff/eventgen.toml eventgen``), or 120 ns with its control drawn and extracted (``signoff run signoff/eventgen.toml``), and the start tree holds an earlier start until then.
 3. done rises when therm has been captured. The encoder registers therm four clocks after done rises (two in its synchroniser and WAIT = 2 more), gives the count and add four clocks (COUNT_WAIT = 4), then registers the code and raises valid, about ten clocks after done.
 4. Lower start once valid has risen. done falls after start has fallen, the event generator has returned to idle and the start edge has left the line's tail. valid falls after the synchronised done has fallen.
 
@@ -299,15 +299,17 @@ Other figures
      - ``signoff sim signoff/eventgen.toml eventgen``, extracted core; model at every corner and temperature
    * - Area
      - 
-     - Event generator core 1549 um\ :sup:`2`. Encoder 18,100 um\ :sup:`2` of cells in a 66,000 um\ :sup:`2` block at 35 % utilisation.
-     - ``layout/eventgen.py``; ``bash flow/run.sh``. The other blocks are not drawn yet.
+     - Event generator core 1549 um\ :sup:`2`, control 1214 um\ :sup:`2`. Encoder 18,100 um\ :sup:`2` of cells in a 66,000 um\ :sup:`2` block at 35 % utilisation.
+     - ``layout/eventgen.py``, ``layout/eg_control.py``; ``bash flow/run.sh``. The other blocks are not drawn yet.
 
 
 Layout
 ------
 
-The event generator's analog core (``ip/eg_core.sp``) is drawn by ``layout/eventgen.py`` in 43.2 by 35.9 um (1549 um\ :sup:`2`), with the cell mirror-symmetric, the bitlines side by side and the two MIM capacitors matched. DRC is clean and LVS matches (``signoff run signoff/eventgen.toml``). The event generator's control, the start tree, the line, the stop tree and the capture bank are not drawn yet.
+The event generator's analog core (``ip/eg_core.sp``) is drawn by ``layout/eventgen.py`` in 43.2 by 35.9 um (1549 um\ :sup:`2`), with the cell mirror-symmetric, the bitlines side by side and the two MIM capacitors matched. DRC is clean and LVS matches (``signoff run signoff/eventgen.toml``). The control (``ip/eg_control.sp``, 218 devices) is drawn by ``layout/eg_control.py`` in 47.4 by 25.6 um (1214 um\ :sup:`2`), in four rows of gates whose order is chosen by a seeded annealing to shorten the wires. DRC is clean and LVS matches, and the event generator's own testbench simulates both parts extracted. The whole-circuit figures of this datasheet still use the control's schematic, because the drawn control makes t_eg about a third longer (see the design notes). The start tree, the line, the stop tree and the capture bank are not drawn yet.
 
 .. image:: eg_core_layout.png
 
-The plots are made by ``python3 doc/plots.py`` from the model runs named above, and the layout picture by ``python3 layout/eventgen.py --png doc/eg_core_layout.png``.
+.. image:: eg_control_layout.png
+
+The plots are made by ``python3 doc/plots.py`` from the model runs named above, and the layout pictures by ``python3 layout/eventgen.py --png doc/eg_core_layout.png`` and ``python3 layout/eg_control.py --png doc/eg_control_layout.png``.

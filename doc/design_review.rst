@@ -146,7 +146,7 @@ The first whole circuit was read netlist by netlist and measured at block level 
      - Write data changes on reset release while the word line and enable are on
      - tt, 0.6 V: blb pulled to 0.29 V and qb dipped to 0.55 V when rst_n rose. ss, -40 C: precharge came on only after go.
      - serious
-     - The write data is held at 0 until the control's ``ready`` is set, which needs rst_n high, the enable low and both bitlines above the restore trip. The start tree launches go and line_in only after ``ready``. The least time from rst_n rising to start rising is 150 ns; ``ready`` comes 82 ns after rst_n at ss_cold, 0.6 V. The high side of the cell now stays above 0.98 vdd through the release.
+     - The write data is held at 0 until the control's ``ready`` is set, which needs rst_n high, the enable low and both bitlines above the restore trip. The start tree launches go and line_in only after ``ready``. The least time from rst_n rising to start rising is 150 ns; ``ready`` comes 82 ns after rst_n at ss_cold, 0.6 V, and 120 ns with the control drawn and extracted. The high side of the cell now stays above 0.98 vdd through the release.
      - The event generator's bench (``eg_function``) prints ``release_dip_vdd``, ``release_ns`` and ``ready_ns`` at every corner. func and convert start their first conversion 150 ns after rst_n rises.
    * - C2
      - The read detector trips near ground

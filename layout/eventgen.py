@@ -188,11 +188,17 @@ def gate(d, mos, fingers, u):
     """Contacts fingers of mos at column u: a poly bar beyond the Activ, a
     contact, Metal1 and Via1 on it. Returns the pin (u, y) on Metal2."""
     y = YN_GATE if mos.row == "n" else YP_GATE
+    poly_contact(d, u, y, [mos.fingers[i] for i in fingers], mos.row)
+    return u, y
+
+
+def poly_contact(d, u, y, fingers, row):
+    """A poly bar at height y joining fingers (x0, x1, bottom, top) beyond
+    their Activ, with a contact, Metal1 and Via1 at column u."""
     d.box(GATPOLY, u - 0.15, y - 0.15, u + 0.15, y + 0.15)
     ends = [u]
-    for i in fingers:
-        f0, f1, fb, ft = mos.fingers[i]
-        if mos.row == "n":
+    for f0, f1, fb, ft in fingers:
+        if row == "n":
             d.box(GATPOLY, f0, ft, f1, y)
         else:
             d.box(GATPOLY, f0, y, f1, fb)
@@ -201,7 +207,6 @@ def gate(d, mos, fingers, u):
     d.box(CONT, u - 0.08, y - 0.08, u + 0.08, y + 0.08)
     d.box(METAL1, u - 0.145, y - 0.175, u + 0.145, y + 0.175)
     via1(d, u, y)
-    return u, y
 
 
 def strip_pin(d, mos, i, end="gate"):
@@ -525,17 +530,37 @@ def build(out, png=None):
     d.mirror = False
     for x in (G_CAP, -G_CAP - CAP_W):
         d.pcell("cmim", {"w": "%gu" % CAP_W, "l": "%gu" % CAP_L}, x, cap_y)
-    for cell in d.layout.top_cells():
-        if cell.cell_index() != d.top.cell_index():
-            d.layout.delete_cell(cell.cell_index())
+    save(pya, d.layout, d.top, out, png)
+
+
+def save(pya, layout, top, out, png=None):
+    """Write the layout with top as its only top cell, and print its size."""
+    for cell in layout.top_cells():
+        if cell.cell_index() != top.cell_index():
+            layout.delete_cell(cell.cell_index())
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     opts = pya.SaveLayoutOptions()
     opts.write_context_info = False
-    d.layout.write(out, opts)
+    layout.write(out, opts)
     if png:
         picture(pya, out, png)
-    box = d.top.dbbox()
+    box = top.dbbox()
     print("%s: %.2f x %.2f um, %.0f um2" % (out, box.width(), box.height(), box.area()))
+
+
+def in_scratch(prefix, draw, *args):
+    """Run draw with a TMPDIR of its own, removed afterwards.
+
+    The kit's PCells write and delete a file in TMPDIR for each import, and
+    the imports can leave a __pycache__ folder there too.
+    """
+    tmp = tempfile.mkdtemp(prefix=prefix)
+    os.environ["TMPDIR"] = tmp
+    tempfile.tempdir = tmp
+    try:
+        draw(*args)
+    finally:
+        shutil.rmtree(tmp)
 
 
 def main():
@@ -543,15 +568,7 @@ def main():
     ap.add_argument("--out", default="build/gds/eg_core.gds")
     ap.add_argument("--png", help="also write a picture of the layout here")
     args = ap.parse_args()
-    # the kit's PCells write and delete a file in TMPDIR for each import
-    tmp = tempfile.mkdtemp(prefix="eventgen-")
-    os.environ["TMPDIR"] = tmp
-    tempfile.tempdir = tmp
-    try:
-        build(args.out, args.png)
-    finally:
-        # the PCell imports can leave a __pycache__ folder here too
-        shutil.rmtree(tmp)
+    in_scratch("eventgen-", build, args.out, args.png)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,43 @@
+"""Event generator control layout tests"""
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+
+import eg_control  # noqa: E402
+
+
+def subckt_ports(path, name):
+    words = []
+    for line in path.read_text().splitlines():
+        if words and line.startswith("+"):
+            words += line[1:].split()
+        elif words:
+            break
+        elif line.lower().startswith(".subckt " + name + " "):
+            words = line.split()[2:]
+    return words
+
+
+# ports
+
+def test_ports_follow_the_schematic():
+    assert eg_control.PORTS == subckt_ports(ROOT / "ip" / "eg_control.sp", "eg_control")
+
+
+# placement
+
+def test_every_device_is_placed_once():
+    instances = eg_control.control_netlist()
+    _, groups = eg_control.plan(instances)
+    wanted = sorted(id(device) for _, _, devices in instances for device in devices)
+    placed = sorted(id(item.device) for _, _, members in groups for _, item in members)
+    assert len(wanted) == 218
+    assert placed == wanted
+
+
+def test_no_column_carries_two_nets():
+    floor, _ = eg_control.plan(eg_control.control_netlist())
+    for column, net in floor.parts["n"].items():
+        assert floor.parts["p"].get(column, net) == net, column

@@ -29,7 +29,7 @@ The code is the number of therm bits set, and it falls as the rail rises.
 
 ## Files
 
-The transistor blocks are hand-written ngspice netlists. The tap plan (stages, tap positions and latch polarity) lives in `ip/gen_taps.py`, which writes the files marked as generated below. The event generator's analog core is also drawn, by `layout/eventgen.py`. The thermometer-to-binary encoder is synthesisable SystemVerilog, placed and routed by the kit's OpenROAD flow, and the Python model turns block simulations into the code, its error after trim and its jitter.
+The transistor blocks are hand-written ngspice netlists. The tap plan (stages, tap positions and latch polarity) lives in `ip/gen_taps.py`, which writes the files marked as generated below. The event generator is also drawn: its analog core by `layout/eventgen.py` and its control by `layout/eg_control.py`. The thermometer-to-binary encoder is synthesisable SystemVerilog, placed and routed by the kit's OpenROAD flow, and the Python model turns block simulations into the code, its error after trim and its jitter.
 
 | File | Contains |
 |---|---|
@@ -43,6 +43,7 @@ The transistor blocks are hand-written ngspice netlists. The tap plan (stages, t
 | `ip/capture_bank.sp` | Capture latches (generated) |
 | `ip/gates.sp` | Gates shared by the blocks |
 | `layout/eventgen.py` | Layout of the event generator's analog core, written to `build/gds/eg_core.gds` (`--png` also writes `doc/eg_core_layout.png`) |
+| `layout/eg_control.py` | Layout of the event generator's control, written to `build/gds/eg_control.gds` (`--png` also writes `doc/eg_control_layout.png`) |
 | `bench/*.sp` | Testbenches, with the instance and probes in `bench/keeprail_dut.inc` (generated) |
 | `bench/post.py`, `bench/measure.py` | Figures that the testbenches print |
 | `bench/idle.py` | Idle bench: runs `bench/idle.sp` and the encoder's leakage deck `bench/idle_encoder.sp` |
@@ -85,7 +86,7 @@ The subcircuit's pins are, in this order:
 ## Conversion protocol
 
 1. Hold rst_n low while the rail ramps and for at least 600 ns after the rail is up, so that the line flushes what power-up left in it.
-2. Raise start at least 150 ns after rst_n has risen, and only while done is low. The event generator raises its internal ready 82 ns after rst_n at ss_cold, 0.6 V, and the start tree holds an earlier start until then.
+2. Raise start at least 150 ns after rst_n has risen, and only while done is low. The event generator raises its internal ready 82 ns after rst_n at ss_cold, 0.6 V (120 ns with its control drawn), and the start tree holds an earlier start until then.
 3. done rises when therm has been captured. Take the code, which is the number of therm bits set.
 4. Keep start high until the code has been taken, then lower it.
 5. done falls only after start has fallen, the event generator has returned to idle and the start edge has left the line's tail, so the next conversion always starts on an empty line.
@@ -137,7 +138,7 @@ The datasheet (`doc/datasheet.rst`) gives every figure with the run that made it
 | Energy at 1.2 V | at most 6 pJ | tt | 6.61 pJ | missed, pending |
 | Idle current, 1.32 V, 85 C | at most 2 uA | ff_hot | 1.14 uA (encoder leakage 8.85 uA beside it, from its own deck) | met |
 | Sigma before trim, 0.6 V | at most 45 mV | tt, 30 samples | 22.0 mV | met |
-| Event generator alone at 0.6 V | 0 errors, data skew at most 2 % | every corner, extracted core | 0, 0.12 % at tt; DRC 0, LVS matched, 1549 um2 | met (`signoff/eventgen.toml`) |
+| Event generator alone at 0.6 V | 0 errors, data skew at most 2 % | every corner, core and control extracted | 0, 0.11 % at tt; DRC 0, LVS matched, core 1549 um2, control 1214 um2 | met (`signoff/eventgen.toml`) |
 | Code reversals, 0.6 to 1.32 V | 0 | model, every corner, -40, 25 and 85 C | 0 | met |
 | Model's data skew of t_eg, 0.6 to 1.32 V | at most 2 % | model, tt, 25 C | 0.19 %; 28.8 % with the bl capacitor left open (planted fault) | met |
 | Error after trim, 0.6 to 1.0 V | at most 60 mV | model, every corner, -40, 25 and 85 C | 148 mV (ff_hot, -40 C); 10.3 mV at tt, 25 C | missed, pending |

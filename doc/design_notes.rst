@@ -428,4 +428,4 @@ Open bitline capacitor in the model
    The planted fault ``tests/faults/bitline_capacitor_open.patch`` leaves the bl-side capacitor off its net in the layout. The event generator's bench catches it through ``eg_data_symmetry``: t_eg reads 78.9, 58.6 and 78.7 ns over three conversions at tt, 0.6 V (27 % skew against 0.12 % on the clean layout). The model's first rerun on the faulted layout stopped with a time step too small at ten rails from 0.80 V up, three times over. The failure was the operating point, because the capacitor's loose plate is a node with no DC path. The model ran these points again with shorter steps, which cannot help an operating point. Its log had also put part of each failure's text under the rail before, because ngspice writes its errors unbuffered and its echo lines through a buffered stdout. The model now runs ngspice with both streams line-buffered, and runs a point whose operating point failed again with every node shunted to ground through 1 Tohm. The rerun at tt and 25 C (``signoff sim signoff/keeprail.toml model`` on a patched copy) then finished at every rail, 6 of them shunted, and printed t_eg_skew_pct = 28.8 against 0.19 on the clean layout and trim_error_mv = 423 against 10.3. ``model_data_symmetry`` holds the model's skew at tt and 25 C to 2 %, and the fault's entry in ``signoff/keeprail.toml`` reruns that row.
 
 Drawn control slows the event generator by a third
-   The control's schematic carried no wire loads inside it, only the estimated wires to the core. Drawn by ``layout/eg_control.py`` and extracted, its nets add 213 fF, which at 0.6 V is about as much as the gate load of its minimum-size gates. The largest are rst_n (34 fF, static in a conversion), b (19 fF) and a (11 fF). Every phase of the self-timed cycle slows by about the same factor, and t_eg at 0.6 V grew from 78.7 to 104.8 ns at tt, from 344 to 476 ns at ss_cold and from 29.9 to 39.1 ns at ff_hot (``signoff run signoff/eventgen.toml``, both parts extracted, 0 errors and at most 0.15 % data skew at every corner). ready after reset moved from 82 to 120 ns at ss_cold. Gates placed in netlist order gave about 250 fF, and a first single-row draft 818 fF with t_eg at 196 ns. The gate order is now chosen by a seeded annealing over three seeds. The line and its tap plan were made for the shorter t_eg, so the whole-circuit benches of ``signoff/keeprail.toml`` still simulate the control's schematic, and the control is listed in ``signoff/pending``. Closing it needs either a control whose critical path (a, b, the word-line request and the restore dwell) is sized for its wires, or a line and tap plan made for the drawn control.
+   The control's schematic carried no wire loads inside it, only the estimated wires to the core. Drawn by ``layout/eg_control.py`` and extracted, its nets add 213 fF, which at 0.6 V is about as much as the gate load of its minimum-size gates. The largest are rst_n (34 fF, static in a conversion), b (19 fF) and a (11 fF). Every phase of the self-timed cycle slows by about the same factor, and t_eg at 0.6 V grew from 78.7 to 104.8 ns at tt, from 344 to 476 ns at ss_cold and from 29.9 to 39.1 ns at ff_hot (``signoff run signoff/eventgen.toml``, both parts extracted, 0 errors and at most 0.15 % data skew at every corner). ready after reset moved from 82 to 120 ns at ss_cold. Gates placed in netlist order gave about 250 fF, and a first single-row draft 818 fF with t_eg at 196 ns. The gate order is now chosen by a seeded annealing over three seeds. In the whole circuit at tt (``signoff sim signoff/keeprail.toml convert --corner tt`` on a copy that adds the control's layout), the codes rose from 48, 35, 29 and 19 to 60, 44, 40 and 31 at 0.6, 0.8, 0.9 and 1.2 V, which leaves only 4 of the 64 taps free at 0.6 V, and the energy at 1.2 V rose from 6.61 to 7.28 pJ. The line and its tap plan were made for the shorter t_eg, so the whole-circuit benches of ``signoff/keeprail.toml`` still simulate the control's schematic, and the control is listed in ``signoff/pending``. Closing it needs either a control whose critical path (a, b, the word-line request and the restore dwell) is sized for its wires, or a line and tap plan made for the drawn control.

@@ -312,6 +312,8 @@ The clean-clone run with these benches took 66 minutes. Its sign-off of keeprail
 - The model deals its event generator's points over six ngspice runs and its line points over two, and runs them beside the noise deck, each in a folder of its own. At tt and 25 C it finished in 79 s instead of about 11 minutes, with 563 s of CPU in all and the same figures (``signoff sim signoff/keeprail.toml model --corner tt --at temp=25``). This shortens a corner's run, not the CPU that CI needs.
 - The idle bench runs the encoder in a deck of its own, 420 ns long, instead of through the whole 2.2 us analog run. At ff_hot the analog deck took 176 s of CPU and the encoder deck 115 s, and the figures were 1.138 uA and 8.845 uA as before (``signoff sim signoff/keeprail.toml idle --corner ff_hot``). The encoder deck run to 2.2 us read 8.816 uA over its last 200 ns.
 
+The transfer table is also built while ``signoff/eventgen.toml`` runs. The clean-clone run of f24e693, with the control drawn in ``signoff/eventgen.toml`` and the model's fault rerun added, took 61.5 minutes: about 5 minutes to build, the event generator's sign-off beside the table, 3292 s for the rows of ``signoff/keeprail.toml`` with all 8 cores busy for 50 of its 55 minutes, 118 s for its two faults and the tests. The rows' CPU is spent in transistor-level runs: func at eight rails and corners (about 600 s each), convert at five corners, the model at fifteen corners and temperatures (about 600 s each), 30 mismatch samples and agree at five corners. The model's parallel runs finish a corner sooner, but they share the cores with the convert runs, which then end later, and recover, the last bench that signoff starts, runs alone at the end. CI therefore stays near an hour against the 45 minutes aimed at, and only fewer or cheaper transistor runs would shorten it.
+
 The clean-clone ``.ci/run`` of the 125-stage build took about 40 minutes on 8 cores: 141 s for the transfer table, about 2 minutes for ``signoff/eventgen.toml`` with its two planted faults (88 s), 2100 s for the whole-circuit rows of ``signoff/keeprail.toml``, and the tests. No planted fault reruns a whole-circuit bench any more.
 
 ``reltol=1e-3`` was not tried against the 1e-4 figures in this revision.

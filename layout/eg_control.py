@@ -11,7 +11,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from eventgen import (  # noqa: E402
     METAL1, METAL2, NWELL, PSD, M1_PIN, M1_TEXT,
-    Drawing, Geo, in_scratch, load_kit, m3, m4, poly_contact, save, via1, via2, via3,
+    Drawing, Geo, in_scratch, label, load_kit, m3, m4, poly_contact, save, via1, via2, via3,
 )
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -30,7 +30,6 @@ PITCH = 0.50              # Metal3 track pitch
 WIRE = 0.21               # Metal2 column width
 RAIL_TOP = 0.50           # vss rail on Metal1 from the row's bottom
 X_VSS, X_VDD = -0.80, -1.60   # Metal2 straps that join the rows' rails
-M2_TEXT, M2_PIN = (10, 25), (10, 2)
 
 
 def spice_lines(path):
@@ -528,13 +527,6 @@ def m2(d, x, y0, y1, width=WIRE):
     d.box(METAL2, x - width / 2, min(y0, y1) - 0.145, x + width / 2, max(y0, y1) + 0.145)
 
 
-def label(d, net, x, y):
-    """A port on the Metal2 at (x, y)."""
-    y = round(y, 2)
-    d.text(M2_TEXT, net, x, y)
-    d.box(M2_PIN, x - 0.105, y - 0.105, x + 0.105, y + 0.105)
-
-
 def channel(d, rows, floor, pins, track, labelled):
     """Metal2 columns of one row through their pins and tracks, and the port labels."""
     for column in sorted(set(floor.parts["n"]) | set(floor.parts["p"])):
@@ -552,7 +544,7 @@ def channel(d, rows, floor, pins, track, labelled):
             low, high = middle - 0.20, middle + 0.20
         m2(d, x, low, high)
         if net in PORTS and net not in labelled:
-            label(d, net, x, (low + high) / 2)
+            label(d, net, x, round((low + high) / 2, 2))
             labelled.add(net)
 
 

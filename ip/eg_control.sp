@@ -6,73 +6,65 @@
 
 * write detector, the cell holds dat
 xwd dat hold1 datb hold0 wd_n vdd vss kr_aoi22
-xwdi wd_n wd vdd vss kr_inv
+xwdi wd_n wd vdd vss kr_inv2
 
-* restore dwell
-* Precharge stays on for eight more gate delays after the restore trip, so
-* the read starts above 0.9 vdd. This is a timing assumption, and the
-* event generator's bench prints the bitline level at read start.
-xrsi rs_n rs vdd vss kr_inv
-xdw1 rs dw1 vdd vss kr_inv
-xdw2 dw1 dw2 vdd vss kr_inv
-xdw3 dw2 dw3 vdd vss kr_inv
-xdw4 dw3 dw4 vdd vss kr_inv
-xdw5 dw4 dw5 vdd vss kr_inv
-xdw6 dw5 dw6 vdd vss kr_inv
-xdw7 dw6 dw7 vdd vss kr_inv
-xdw8 dw7 dw8 vdd vss kr_inv
-xdwi dw8 dw8_n vdd vss kr_inv
-* restored: trip, dwell and word line low, after a write; falls at once
+* restored: trip and word line low, after a write; falls at once
 * with the trip or with a, so b can fall in the return phase while the
 * bitlines are already restored
-xrsd rs_n dw8_n wl rsd0 vdd vss kr_nor3
-xrsdi rsd0 rsd0_n vdd vss kr_inv
-xrsda rsd0_n a_n rsd vdd vss kr_nor2
+* No dwell follows the trip. Precharge stays on while b, the read request
+* and the precharge driver answer, and that path alone brings the bitlines
+* above 0.95 vdd before the read. This is a timing assumption, and the
+* event generator's bench prints the bitline level at read start.
+xrsd rs_n wl rsd0 vdd vss kr_nor2
+xrsdi rsd0 rsd0_n vdd vss kr_inv2
+xrsda rsd0_n a_n rsd vdd vss kr_nor2x2
 
 * read detector, either bitline low
 xrdo bli blbi rdd_n vdd vss kr_nor2
-xrdi rdd_n rdd vdd vss kr_inv
+xrdi rdd_n rdd vdd vss kr_inv2
 
 * controller
 * a: write done, b: restored after the write, stop: read done.
 * Each phase ends on a completion, and each completion also sees the word
 * line and precharge in the state that the phase needs.
-xca go wd rst_n a vdd vss kr_celem
-xcb a rsd rst_n b vdd vss kr_celem
-xcs b rdd rst_n stop_i vdd vss kr_celem
+* The C-elements and the gates on the loop from go to stop have twice the
+* base drive, so that the drawn wires keep the schematic's t_eg.
+xca go wd rst_n a vdd vss kr_celem2
+xcb a rsd rst_n b vdd vss kr_celem2
+xcs b rdd rst_n stop_i vdd vss kr_celem2
 
 * requests
-xai a a_n vdd vss kr_inv
-xwr go a_n wr_n vdd vss kr_nand2
-xsi stop_i stop_n vdd vss kr_inv
-xrd b stop_n rd_n vdd vss kr_nand2
-xbg b go stop_n bg_n vdd vss kr_nand3
+xai a a_n vdd vss kr_inv2
+xwr go a_n wr_n vdd vss kr_nand2x2
+xsi stop_i stop_n vdd vss kr_inv2
+xrd b stop_n rd_n vdd vss kr_nand2x2
+xbg b go stop_n bg_n vdd vss kr_nand3x2
 xrst rst_n rst vdd vss kr_inv
 
 * precharge on in idle, restore, hold and return, with wl seen low
 * Restoring the bitlines as soon as stop rises keeps the read detectors out
 * of their crowbar region while the node holds go high.
-xpq1 wr_n bg_n pq1 vdd vss kr_nand2
-xpq2 pq1 rst wl pre_on vdd vss kr_nor3
-xpb1 pre_on pb1 vdd vss kr_inv
+xpq1 wr_n bg_n pq1 vdd vss kr_nand2x2
+xpq2 pq1 rst wl pre_on vdd vss kr_nor3x2
+xpb1 pre_on pb1 vdd vss kr_inv2
 xpb2 pb1 pb2 vdd vss kr_inv4
 xpb3 pb2 pre_n vdd vss kr_inv16
-xpoff pre_n pre_off_n vdd vss kr_inv
+xpoff pre_n pre_off_n vdd vss kr_inv2
 
 * word line: precharge seen off, and write, read or reset
 * The read cut drops it as soon as a bitline crosses the read trip in the
 * read phase, before the C-element has answered, so the bitline stops above
 * ground (near 0.4 vdd at 1.32 V, lower at 0.6 V) instead of running to it.
-xwq wr_n rd_n rst_n wq vdd vss kr_nand3
-xwqi wq wq_n vdd vss kr_inv
-xwl1 wq_n pre_off_n wlrq vdd vss kr_nor2
-xwl2 wlrq wlrq_n vdd vss kr_inv
+xwq wr_n rd_n rst_n wq vdd vss kr_nand3x2
+xwqi wq wq_n vdd vss kr_inv2
+xwl1 wq_n pre_off_n wlrq vdd vss kr_nor2x2
+xwl2 wlrq wlrq_n vdd vss kr_inv2
 xwl wlrq_n b bli blbi wl vdd vss kr_wldrv
 
 * write driver enable: precharge seen off, and write or reset
-xeq wr_n rst_n eq vdd vss kr_nand2
-xeqi eq eq_n vdd vss kr_inv
-xen eq_n pre_off_n wen0 vdd vss kr_nor2
+xeq wr_n rst_n eq vdd vss kr_nand2x2
+xeqi eq eq_n vdd vss kr_inv2
+xen eq_n pre_off_n wen0 vdd vss kr_nor2x2
 xenb1 wen0 wen_n vdd vss kr_inv4
 xenb2 wen_n wen vdd vss kr_inv4
 

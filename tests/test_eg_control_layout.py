@@ -33,7 +33,7 @@ def test_every_device_is_placed_once():
     _, groups = eg_control.plan(instances)
     wanted = sorted(id(device) for _, _, devices in instances for device in devices)
     placed = sorted(id(item.device) for _, _, members in groups for _, item in members)
-    assert len(wanted) == 218
+    assert len(wanted) == 196
     assert placed == wanted
 
 

@@ -9,6 +9,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -538,6 +539,26 @@ def split_log(text, kind):
     return {key: (reload_text, "\n".join(lines)) for key, (reload_text, lines) in pieces.items()}
 
 
+# at most this many of the model's ngspice runs at a time, set by open_gate
+gate = threading.BoundedSemaphore(1)
+
+
+def open_gate():
+    """Let as many ngspice runs through at once as the cores that other runs leave idle.
+
+    Under signoff run, the other benches' runs already fill the cores, and
+    parallel parts would only starve them, so the parts then run one after
+    another. The decks are the same either way.
+    """
+    global gate
+    cores = os.cpu_count() or 1
+    load = os.getloadavg()[0]
+    width = max(1, min(cores, round(cores - load)))
+    gate = threading.BoundedSemaphore(width)
+    print(f"ngspice runs: {width} at a time ({cores} cores, load {load:.1f})", flush=True)
+    return width
+
+
 def run_ngspice(folder, name, deck):
     """Run one deck in its folder and return its log text, exit status and seconds.
 
@@ -548,8 +569,8 @@ def run_ngspice(folder, name, deck):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    start = time.monotonic()
-    with open(folder / f"{name}.log", "w") as log:
+    with gate, open(folder / f"{name}.log", "w") as log:
+        start = time.monotonic()
         try:
             done = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", path.name], cwd=folder,
                                   stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
@@ -557,8 +578,9 @@ def run_ngspice(folder, name, deck):
             raise ModelError("stdbuf or ngspice not found")
         if done.returncode == 127:
             raise ModelError("ngspice not found")
+        spent = time.monotonic() - start
     text = (folder / f"{name}.log").read_text(errors="replace")
-    return text, done.returncode, time.monotonic() - start
+    return text, done.returncode, spent
 
 
 OP_FAILED = ("transient op failed", "operating point could not be simulated")
@@ -644,6 +666,7 @@ def run_points(setting, kind, points, deck_of, point_of, parts=1):
 
 def simulate(setting, points, noise=True):
     """Run the event generator's parts, the line and the noise side by side, one thread each."""
+    open_gate()
     start = time.monotonic()
     with ThreadPoolExecutor(max_workers=3) as pool:
         eg_run = pool.submit(run_points, setting, "eg", points, lambda p: eg_deck(setting, p),

@@ -3,7 +3,7 @@ keeprail datasheet
 
 keeprail is a supply monitor for IHP SG13G2 that needs no reference. It turns the rail of an energy-harvesting sensor node (0.6 to 1.32 V, -40 to 85 C) into a thermometer code and, through its encoder, into a trimmed 7-bit code. A start edge launches a self-timed 6T cell and an sg13_lv inverter line together. The cell's read discharges a 0.6 pF bitline through its access and pull-down stack, and when it completes, a bank of 64 latches records how far the start edge has run down the line. The stack slows faster than the line's stages as the rail falls, so the code falls as the rail rises. Every block runs from the monitored rail, and there is no bandgap, comparator or bias current.
 
-Each figure below names the run that made it and whether it comes from the model, from the schematic or from the extracted layout of the event generator's core. "Extracted core" means that the event generator's analog core was simulated from its drawn layout and every other block from its schematic.
+Each figure below names the run that made it and whether it comes from the model, from the schematic or from the extracted layout of the event generator. "Extracted event generator" means that the event generator's core and control were simulated from their drawn layouts and every other block from its schematic. "CI run" is the clean-clone ``.ci/run`` of revision 4071758, whose ``signoff run signoff/keeprail.toml`` ran every bench at the five corners named in each table.
 
 Block diagram
 -------------
@@ -110,13 +110,13 @@ Conversion protocol
 The protocol is four-phase:
 
 1. Hold rst_n low while the rail ramps and for at least 600 ns after the rail is up. This is one traversal of the line at ss_cold, 0.6 V, so the line is flushed of what power-up left in it.
-2. Raise start at least 150 ns after rst_n has risen, and only while done and valid are both low. The event generator raises its internal ready at most 82 ns after rst_n (ss_cold, 0.6 V, ``signoff sim signoff/eventgen.toml eventgen``), or 120 ns with its control drawn and extracted (``signoff run signoff/eventgen.toml``), and the start tree holds an earlier start until then.
+2. Raise start at least 150 ns after rst_n has risen, and only while done and valid are both low. The event generator raises its internal ready at most 99 ns after rst_n (ss_cold, 0.6 V, ``signoff run signoff/eventgen.toml``, core and control extracted), and the start tree holds an earlier start until then.
 3. done rises when therm has been captured. The encoder registers therm four clocks after done rises (two in its synchroniser and WAIT = 2 more), gives the count and add four clocks (COUNT_WAIT = 4), then registers the code and raises valid, about ten clocks after done.
 4. Lower start once valid has risen. done falls after start has fallen, the event generator has returned to idle and the start edge has left the line's tail. valid falls after the synchronised done has fallen.
 
 To recover a stalled conversion, hold rst_n low for at least 600 ns. start may stay high meanwhile. The reset recovery bench (``signoff sim signoff/keeprail.toml recover --corner tt``) resets inside a conversion with start held high and reads the same code before and after.
 
-.. list-table:: Conversion time, start rising to done rising (``signoff sim signoff/keeprail.toml convert`` at the five corners, extracted core)
+.. list-table:: Conversion time, start rising to done rising (convert at the five corners, extracted event generator, CI run)
    :header-rows: 1
 
    * - Rail
@@ -127,16 +127,16 @@ To recover a stalled conversion, hold rst_n low for at least 600 ns. start may s
      - fs_hot
      - Limit
    * - 0.6 V
-     - 92.7 ns
-     - 402.9 ns
-     - 35.7 ns
-     - 166.1 ns
-     - 65.3 ns
+     - 93.8 ns
+     - 399.2 ns
+     - 36.2 ns
+     - 167.5 ns
+     - 66.0 ns
      - 1000 ns
    * - 1.2 V
      - 7.2 ns
      - 9.1 ns
-     - 5.8 ns
+     - 5.7 ns
      - 7.2 ns
      - 7.3 ns
      - 20 ns
@@ -191,7 +191,7 @@ At 50 MHz the encoder therefore works from 0.8 V up at ss, -40 C, the slowest co
 Code against rail
 -----------------
 
-The code is the number of therm bits set. At tt and 25 C (``signoff sim signoff/keeprail.toml convert``, extracted core), with the spread over the five corners, each at its own temperature:
+The code is the number of therm bits set. At tt and 25 C (convert, extracted event generator, CI run), with the spread over the five corners, each at its own temperature:
 
 .. list-table::
    :header-rows: 1
@@ -202,28 +202,28 @@ The code is the number of therm bits set. At tt and 25 C (``signoff sim signoff/
      - 0.9 V
      - 1.2 V
    * - Code at tt, 25 C
-     - 48
+     - 49
      - 35
      - 29
      - 19
    * - Least and largest over the corners
      - 41 (fs_hot) to 59 (sf_cold)
-     - 30 to 37
-     - 26 to 31
+     - 31 to 37
+     - 26 to 32
      - 17 to 20
 
-Neighbouring rails are at least 4 codes apart at every corner (fs_hot) and the mean step from 0.6 to 0.9 V is at most 20 mV (ff_hot and fs_hot), against limits of 1 code and 30 mV. No bubble was seen at any rail or corner.
+Neighbouring rails are at least 5 codes apart at every corner (ff_hot, sf_cold and fs_hot) and the mean step from 0.6 to 0.9 V is at most 20 mV (fs_hot), against limits of 1 code and 30 mV. No bubble was seen at any rail or corner.
 
 .. image:: code_vs_rail.png
 
-The plot comes from the model at 25 C, in 20 mV steps (``make plots``, which runs ``signoff sim signoff/keeprail.toml model`` at the five corners and -40, 25 and 85 C, extracted core). The model reads one code above the whole circuit at 0.8 V at four corners and two above at fs_hot (``agree``), because it leaves out the capture latch's setup time.
+The plot comes from the model at 25 C, in 20 mV steps (the model bench at the five corners and -40, 25 and 85 C, extracted event generator, CI run; ``make plots`` runs the same bench and draws the plots). The model reads one code above the whole circuit at 0.8 V at every corner (``agree``), because it leaves out the capture latch's setup time.
 
 Error after trim
 ----------------
 
 The code is decoded to a rail through the typical transfer (tt, 25 C, ``model/decode.csv``). The trim is the code offset, set on trim[5:0], that makes the code read 0.8 V at 0.8 V and 25 C. The error after trim is the worst difference between the decoded and the true rail over 0.6 to 1.0 V.
 
-.. list-table:: Worst error after trim over 0.6 to 1.0 V (model, ``make plots``, extracted core)
+.. list-table:: Worst error after trim over 0.6 to 1.0 V (model, extracted event generator, CI run)
    :header-rows: 1
 
    * - Corner
@@ -233,31 +233,31 @@ The code is decoded to a rail through the typical transfer (tt, 25 C, ``model/de
      - 85 C
    * - tt
      - 0
-     - 93 mV
-     - 10 mV
-     - 99 mV
+     - 89 mV
+     - 9 mV
+     - 98 mV
    * - ss_cold
-     - +3
-     - 72 mV
-     - 32 mV
-     - 93 mV
+     - +2
+     - 55 mV
+     - 49 mV
+     - 126 mV
    * - ff_hot
-     - 0
-     - 148 mV
-     - 53 mV
-     - 72 mV
+     - -1
+     - 109 mV
+     - 29 mV
+     - 81 mV
    * - sf_cold
      - +1
-     - 110 mV
-     - 35 mV
-     - 93 mV
+     - 100 mV
+     - 37 mV
+     - 98 mV
    * - fs_hot
      - 0
-     - 112 mV
-     - 32 mV
-     - 89 mV
+     - 109 mV
+     - 37 mV
+     - 87 mV
 
-The worst is 148 mV at ff_hot, -40 C, against the specification's 60 mV. At 25 C the error stays within 53 mV at every corner, and the rest comes from temperature. The model's code is monotonic in 20 mV steps from 0.6 to 1.32 V at every corner and temperature (0 reversals).
+The worst is 126 mV at ss_cold, 85 C, against the specification's 60 mV. At 25 C the error stays within 49 mV at every corner, and the rest comes from temperature. The model's code is monotonic in 20 mV steps from 0.6 to 1.32 V at every corner and temperature (0 reversals).
 
 .. image:: error_after_trim.png
 
@@ -275,38 +275,38 @@ Other figures
      - Run and source
    * - Energy per conversion at 1.2 V
      - at most 6 pJ
-     - 6.61 pJ at tt (6.59 to 6.74 pJ over the corners); missed
-     - ``signoff sim signoff/keeprail.toml convert``, extracted core. Event generator 2.51 pC, line 1.56 pC, stop tree 0.88 pC, capture bank 0.50 pC, start tree 0.08 pC.
+     - 7.01 pJ at tt (6.97 to 7.15 pJ over the corners); missed
+     - convert, extracted event generator, CI run. Event generator 2.83 pC, line 1.56 pC, stop tree 0.88 pC, capture bank 0.50 pC, start tree 0.10 pC. With the control's schematic it was 6.61 pJ.
    * - Idle current at 1.32 V, 85 C, ff
      - at most 2 uA
-     - 1.14 uA
-     - ``signoff sim signoff/keeprail.toml idle --corner ff_hot``, extracted core, current averaged 200 ns after a conversion
+     - 1.18 uA
+     - idle at ff_hot, extracted event generator, CI run, current averaged 200 ns after a conversion
    * - Encoder leakage at 1.32 V, 85 C, ff
      - reported
      - 8.8 uA
-     - ``signoff sim signoff/keeprail.toml idle --corner ff_hot``, the synthesised encoder alone on the rail and held in reset, current averaged 110 to 310 ns after the rail settled (8.845 uA; 8.8 uA in the clean-clone ``.ci/run`` with the encoder inside the analog deck)
+     - idle at ff_hot, CI run: the synthesised encoder alone on the rail and held in reset, current averaged 110 to 310 ns after the rail settled (8.845 uA)
    * - Sigma of the rail read at 0.6 V before trim
      - at most 45 mV
-     - 22.0 mV
-     - ``mismatch``, 30 fixed-seed samples of the event generator and a line segment at tt, extracted core, in the clean-clone ``.ci/run`` of the 125-stage build (the segment is the same in the 130-stage line)
+     - 20.2 mV
+     - mismatch, 30 fixed-seed samples of the event generator and a line segment at tt, extracted event generator, CI run
    * - Edge jitter, an estimate
      - reported
-     - 93 ps at tt, 25 C; at most 235 ps (ss, -40 C)
+     - 94 ps at tt, 25 C; at most 234 ps (ss, -40 C), CI run
      - Model: output noise over slope from .noise of one line stage and of the read, summed over the stages passed. It is not a transient noise run and is likely high, because a stage held at its switching point integrates its full noise.
    * - Code difference between the two data states
      - 2 % of t_eg
-     - 0.12 % at tt, 0.6 V; at most 0.27 % in the model
-     - ``signoff sim signoff/eventgen.toml eventgen``, extracted core; model at every corner and temperature
+     - 0.12 % at tt, 0.6 V and at most 0.18 % over the corners; at most 0.27 % in the model
+     - ``signoff run signoff/eventgen.toml`` in the CI run, core and control extracted; model at every corner and temperature
    * - Area
      - 
-     - Event generator core 1549 um\ :sup:`2`, control 1214 um\ :sup:`2`. Encoder 18,100 um\ :sup:`2` of cells in a 66,000 um\ :sup:`2` block at 35 % utilisation.
+     - Event generator core 1549 um\ :sup:`2`, control 1123 um\ :sup:`2`. Encoder 18,100 um\ :sup:`2` of cells in a 66,000 um\ :sup:`2` block at 35 % utilisation.
      - ``layout/eventgen.py``, ``layout/eg_control.py``; ``bash flow/run.sh``. The other blocks are not drawn yet.
 
 
 Layout
 ------
 
-The event generator's analog core (``ip/eg_core.sp``) is drawn by ``layout/eventgen.py`` in 43.2 by 35.9 um (1549 um\ :sup:`2`), with the cell mirror-symmetric, the bitlines side by side and the two MIM capacitors matched. DRC is clean and LVS matches (``signoff run signoff/eventgen.toml``). The control (``ip/eg_control.sp``, 218 devices) is drawn by ``layout/eg_control.py`` in 47.4 by 25.6 um (1214 um\ :sup:`2`), in four rows of gates whose order is chosen by a seeded annealing to shorten the wires. DRC is clean and LVS matches, and the event generator's own testbench simulates both parts extracted. The whole-circuit figures of this datasheet still use the control's schematic, because the drawn control makes t_eg about a third longer (see the design notes). The start tree, the line, the stop tree and the capture bank are not drawn yet.
+The event generator's analog core (``ip/eg_core.sp``) is drawn by ``layout/eventgen.py`` in 43.2 by 35.9 um (1549 um\ :sup:`2`), with the cell mirror-symmetric, the bitlines side by side and the two MIM capacitors matched. DRC is clean and LVS matches (``signoff run signoff/eventgen.toml``). The control (``ip/eg_control.sp``, 196 devices) is drawn by ``layout/eg_control.py`` in 43.9 by 25.6 um (1123 um\ :sup:`2`), in four rows of gates whose order is chosen by a seeded annealing to shorten the wires. DRC is clean and LVS matches. Its gates are sized for the drawn wires, and every whole-circuit figure of this datasheet simulates both parts extracted. The start tree, the line, the stop tree and the capture bank are not drawn yet.
 
 .. image:: eg_core_layout.png
 

@@ -228,7 +228,7 @@ The second circuit changes the event generator, the line and the outputs after t
      - Least error after trim of the three attempts below.
    * - Stages S, taps K
      - 130 stages, 64 taps: every stage from 27 to 61, then ratio 1.025 up to stage 128
-     - The largest count at 0.6 V is 101.7 stages at sf_cold in ``make table`` (schematic core). The whole circuit with the extracted core read code 59 there, about stage 113. The smallest count, at ff_hot and 1.32 V, lies above the first tap with at least 4 taps set.
+     - The largest count at 0.6 V is at sf_cold. The whole circuit with the extracted event generator read code 59 there, about stage 113. ``make table`` gave 101.7 stages with the first control's schematic and gives 87.2 with the present one, whose schematic carries none of the drawn wires. The smallest count, at ff_hot and 1.32 V, lies above the first tap with at least 4 taps set.
    * - Read detector
      - nMOS 1.2 um, pMOS 4.8 um, word line dropped by ``kr_wldrv``
      - See "Read detector lags the bitline at low rail" below.
@@ -238,6 +238,9 @@ The second circuit changes the event generator, the line and the outputs after t
    * - ready
      - set after reset once the enable is low and both bitlines are restored
      - The start tree launches go and line_in only after it.
+   * - Control
+     - C-elements with doubled set stacks and a tripled output, gates from go to stop at twice the base drive, no dwell after the restore trip
+     - Gives back, drawn and extracted, the t_eg of the first control's schematic. See "Drawn control slows the event generator by a third" below.
 
 Attempts at the line
 ~~~~~~~~~~~~~~~~~~~~
@@ -312,7 +315,11 @@ The clean-clone run with these benches took 66 minutes. Its sign-off of keeprail
 - The model deals its event generator's points over six ngspice runs and its line points over two, and runs them beside the noise deck, each in a folder of its own. At tt and 25 C it finished in 79 s instead of about 11 minutes, with 563 s of CPU in all and the same figures (``signoff sim signoff/keeprail.toml model --corner tt --at temp=25``). This shortens a corner's run, not the CPU that CI needs.
 - The idle bench runs the encoder in a deck of its own, 420 ns long, instead of through the whole 2.2 us analog run. At ff_hot the analog deck took 176 s of CPU and the encoder deck 115 s, and the figures were 1.138 uA and 8.845 uA as before (``signoff sim signoff/keeprail.toml idle --corner ff_hot``). The encoder deck run to 2.2 us read 8.816 uA over its last 200 ns.
 
-The transfer table is also built while ``signoff/eventgen.toml`` runs. The clean-clone run of f24e693, with the control drawn in ``signoff/eventgen.toml`` and the model's fault rerun added, took 61.5 minutes: about 5 minutes to build, the event generator's sign-off beside the table, 3292 s for the rows of ``signoff/keeprail.toml`` with all 8 cores busy for 50 of its 55 minutes, 118 s for its two faults and the tests. The rows' CPU is spent in transistor-level runs: func at eight rails and corners (about 600 s each), convert at five corners, the model at fifteen corners and temperatures (about 600 s each), 30 mismatch samples and agree at five corners. The model's parallel runs finish a corner sooner, but they share the cores with the convert runs, which then end later, and recover, the last bench that signoff starts, runs alone at the end. CI therefore stays near an hour against the 45 minutes aimed at, and only fewer or cheaper transistor runs would shorten it.
+The transfer table is also built while ``signoff/eventgen.toml`` runs. The clean-clone run of f24e693, with the control drawn in ``signoff/eventgen.toml`` and the model's fault rerun added, took 61.5 minutes: about 5 minutes to build, the event generator's sign-off beside the table, 3292 s for the rows of ``signoff/keeprail.toml`` with all 8 cores busy for 50 of its 55 minutes, 118 s for its two faults and the tests. The rows' CPU is spent in transistor-level runs: func at eight rails and corners (about 600 s each), convert at five corners, the model at fifteen corners and temperatures (about 600 s each), 30 mismatch samples and agree at five corners. The model's parallel runs finish a corner sooner, but they share the cores with the convert runs, which then end later, and recover, the last bench that signoff starts, runs alone at the end.
+
+A run of ``signoff run signoff/keeprail.toml`` on 4c6fb22, with the running ngspice processes sampled every 15 s, showed where the time went. signoff starts the benches in the order of the rows: func, convert, idle, mismatch, the model, agree, the encoder's benches and recover. Each of the model's 15 jobs ran up to nine ngspice processes, so the load reached 30 to 40 on the 8 cores. The five convert runs, started after func at 9 minutes, each needed about 14 minutes of CPU but took 25 to 36 minutes, and recover then ran alone at the end. The rows took about 18,300 s of CPU in all (the model 8100 s, func 4100 s, convert 4100 s, mismatch 850 s, agree 540 s, recover 300 s, idle 230 s), which is 38 minutes on 8 cores. func runs twice at tt, 0.8 V, because signoff keeps the run for ``function_tt``'s rails apart from the run for ``function_corners`` at tt's own rail.
+
+Two changes followed. The model lets only as many of its ngspice runs through at once as the one-minute load average leaves cores idle, so its parts run one after another under ``signoff run`` and eight at a time on an idle machine, with the same decks either way. ``.ci/run`` signs off the event generator in the background beside the transfer table and keeprail, since its DRC, LVS and extraction run one tool at a time. The clean-clone run of 4071758 then took 45.2 minutes: 2411 s for the rows of ``signoff/keeprail.toml``, whose convert runs ended 12 to 16 minutes after they started, and 144 s for its two faults.
 
 The clean-clone ``.ci/run`` of the 125-stage build took about 40 minutes on 8 cores: 141 s for the transfer table, about 2 minutes for ``signoff/eventgen.toml`` with its two planted faults (88 s), 2100 s for the whole-circuit rows of ``signoff/keeprail.toml``, and the tests. No planted fault reruns a whole-circuit bench any more.
 
@@ -430,4 +437,8 @@ Open bitline capacitor in the model
    The planted fault ``tests/faults/bitline_capacitor_open.patch`` leaves the bl-side capacitor off its net in the layout. The event generator's bench catches it through ``eg_data_symmetry``: t_eg reads 78.9, 58.6 and 78.7 ns over three conversions at tt, 0.6 V (27 % skew against 0.12 % on the clean layout). The model's first rerun on the faulted layout stopped with a time step too small at ten rails from 0.80 V up, three times over. The failure was the operating point, because the capacitor's loose plate is a node with no DC path. The model ran these points again with shorter steps, which cannot help an operating point. Its log had also put part of each failure's text under the rail before, because ngspice writes its errors unbuffered and its echo lines through a buffered stdout. The model now runs ngspice with both streams line-buffered, and runs a point whose operating point failed again with every node shunted to ground through 1 Tohm. The rerun at tt and 25 C (``signoff sim signoff/keeprail.toml model`` on a patched copy) then finished at every rail, 6 of them shunted, and printed t_eg_skew_pct = 28.8 against 0.19 on the clean layout and trim_error_mv = 423 against 10.3. ``model_data_symmetry`` holds the model's skew at tt and 25 C to 2 %, and the fault's entry in ``signoff/keeprail.toml`` reruns that row.
 
 Drawn control slows the event generator by a third
-   The control's schematic carried no wire loads inside it, only the estimated wires to the core. Drawn by ``layout/eg_control.py`` and extracted, its nets add 213 fF, which at 0.6 V is about as much as the gate load of its minimum-size gates. The largest are rst_n (34 fF, static in a conversion), b (19 fF) and a (11 fF). Every phase of the self-timed cycle slows by about the same factor, and t_eg at 0.6 V grew from 78.7 to 104.8 ns at tt, from 344 to 476 ns at ss_cold and from 29.9 to 39.1 ns at ff_hot (``signoff run signoff/eventgen.toml``, both parts extracted, 0 errors and at most 0.15 % data skew at every corner). ready after reset moved from 82 to 120 ns at ss_cold. Gates placed in netlist order gave about 250 fF, and a first single-row draft 818 fF with t_eg at 196 ns. The gate order is now chosen by a seeded annealing over three seeds. In the whole circuit at tt (``signoff sim signoff/keeprail.toml convert --corner tt`` on a copy that adds the control's layout), the codes rose from 48, 35, 29 and 19 to 60, 44, 40 and 31 at 0.6, 0.8, 0.9 and 1.2 V, which leaves only 4 of the 64 taps free at 0.6 V, and the energy at 1.2 V rose from 6.61 to 7.28 pJ. The line and its tap plan were made for the shorter t_eg, so the whole-circuit benches of ``signoff/keeprail.toml`` still simulate the control's schematic, and the control is listed in ``signoff/pending``. Closing it needs either a control whose critical path (a, b, the word-line request and the restore dwell) is sized for its wires, or a line and tap plan made for the drawn control.
+   The control's schematic carried no wire loads inside it, only the estimated wires to the core. Drawn by ``layout/eg_control.py`` and extracted, its nets added 213 fF, which at 0.6 V is about as much as the gate load of its minimum-size gates. The largest were rst_n (34 fF, static in a conversion), b (19 fF) and a (11 fF). Every phase of the self-timed cycle slowed by about the same factor, and t_eg at 0.6 V grew from 78.7 to 104.8 ns at tt, from 344 to 476 ns at ss_cold and from 29.9 to 39.1 ns at ff_hot (``signoff run signoff/eventgen.toml``, both parts extracted). Gates placed in netlist order gave about 250 fF, and a first single-row draft 818 fF with t_eg at 196 ns, so the gate order is chosen by a seeded annealing over three seeds. In the whole circuit at tt the codes rose from 48, 35, 29 and 19 to 60, 44, 40 and 31 at 0.6, 0.8, 0.9 and 1.2 V, which left only 4 of the 64 taps free at 0.6 V. Followed edge by edge at tt, 0.6 V, the 26 ns were spread along the whole loop: 2.4 to 2.8 ns in each C-element, 2 to 3.3 ns in the precharge and word-line chain at each of write start, read start and word-line fall, and 2.2 ns in the restore dwell.
+
+   The eight-gate dwell after the restore trip was removed, and the C-elements (doubled set stacks, tripled output) and the gates on the loop from go to stop now have twice the base drive. Precharge stays on after the trip while b, the read request and the precharge driver answer, which is still a timing assumption. Doubling the C-elements alone gained little, because their larger inputs loaded the gates that drive them. Every netlist change redraws the whole control, and the annealed placement moved single nets by several fF (b between 12 and 21 fF). One draft gave 1.03 % data skew at sf_cold, within the 2 % of ``eg_data_symmetry`` but above the 1 % aimed at here, because its placement left bli and blbi at 4.1 and 6.2 fF. The next draft, with the restore gate back at its base size, placed them evenly.
+
+   Drawn and extracted, t_eg now lies within -0.9 to +1.6 % of the first control's schematic at 0.6 V and -1.7 to -0.2 % at 1.32 V at the five corners (79.9 ns at tt and 341 ns at ss_cold, 0.6 V), with 0 errors, at most 0.27 % data skew and both bitlines at 1.003 to 1.011 vdd at read start (``signoff sim signoff/eventgen.toml eventgen`` at each corner, and again with ``--at vdd=1.32``). ready comes 99 ns after reset at ss_cold, 0.6 V. The ratio of t_eg at 0.6 V to t_eg at 1.32 V moved by at most 3.4 % (ff_hot), because the dwell scaled less with the rail than the rest of the loop. The control has 196 devices in 1123 um\ :sup:`2`. Its charge a cycle at 1.32 V is 13 % above the first schematic's, from the wires and the larger gates, so the energy at 1.2 V rose from 6.61 to 7.01 pJ at tt. The whole-circuit benches of ``signoff/keeprail.toml`` now simulate both parts extracted. convert at tt gave codes 49, 35, 29 and 19, and func at sf_cold code 59 of 64 with 0 errors at 0.6, 0.8 and 1.32 V, as with the first schematic (``signoff sim signoff/keeprail.toml convert --corner tt`` and ``func --corner sf_cold``).

@@ -32,7 +32,7 @@ Review of the plan
      - Restore ends at the read trip
      - One shared detector started the read about 60 mV above its own threshold.
      - serious
-     - Separate detectors: a restore detector on both bitlines (skewed NAND, trip near 0.7 vdd) followed by an eight-gate dwell, and low-trip read inverters (near 0.4 vdd). See the second review, case 3, for the trip.
+     - Separate detectors: a restore detector on both bitlines (skewed NAND, trip near 0.7 vdd), after which precharge stays on until the read request answers, and low-trip read inverters (near 0.4 vdd). See the second review, case 3, for the trip.
      - ``make sweeps`` prints the bitline level at read start and the read's share of t_eg at every corner (``doc/design_notes.rst``). The read share misses the plan's 70 %; see the notes.
    * - R4
      - Line too short at sf_cold
@@ -68,7 +68,7 @@ Review of the plan
      - Sigma bench decoded through the typical table
      - Samples from slow corners clipped at the table's end and sigma read 0.
      - serious
-     - Each sample is decoded through its own corner's row of ``model/transfer.csv`` about 0.6 V, with that corner's slope; a count outside the table fails the run.
+     - Each sample is decoded through its own corner's row of ``model/transfer.csv`` about 0.6 V, with that corner's slope; a count outside the table fails the run. The table is built from the schematic, whose event generator carries none of the drawn wires, so its count at tt, 0.6 V is 62 against a mean of 78 in the extracted samples, and the decoded rails sit about 90 mV low (509 mV on average in the clean-clone ``.ci/run`` of 4071758). Sigma depends only on the slope of ln N at 0.6 V.
      - ``tests/test_measure.py``: a known slope, a swapped sign and counts above and below the table.
    * - R10
      - CI time several times the plan
@@ -112,8 +112,8 @@ Second review of the plan
      - The restore trip of 0.85 vdd cannot be reached by a logic gate
      - At 1.2 V a gate's pMOS has 0.18 V of drive at that trip.
      - serious
-     - The restore detector trips near 0.7 vdd and precharge stays on for an eight-gate dwell, a declared timing assumption.
-     - ``make sweeps`` prints the bitline level at read start at every corner, 0.6 and 1.32 V (``doc/design_notes.rst``).
+     - The restore detector trips near 0.7 vdd, and precharge stays on while b, the read request and the precharge driver answer, a declared timing assumption. The first circuit had an eight-gate dwell there, removed when the control was drawn (``doc/design_notes.rst``).
+     - The event generator's bench prints the bitline level at read start: 1.009 to 1.011 vdd at 0.6 V and 1.003 to 1.006 vdd at 1.32 V at the five corners, core and control extracted (``signoff sim signoff/eventgen.toml eventgen``, also with ``--at vdd=1.32``).
    * - 4
      - Waiting for the tail before done rises cannot fit 20 ns at 1.2 V
      - At 1.2 V the line takes far longer than the count needs.
@@ -146,19 +146,19 @@ The first whole circuit was read netlist by netlist and measured at block level 
      - Write data changes on reset release while the word line and enable are on
      - tt, 0.6 V: blb pulled to 0.29 V and qb dipped to 0.55 V when rst_n rose. ss, -40 C: precharge came on only after go.
      - serious
-     - The write data is held at 0 until the control's ``ready`` is set, which needs rst_n high, the enable low and both bitlines above the restore trip. The start tree launches go and line_in only after ``ready``. The least time from rst_n rising to start rising is 150 ns; ``ready`` comes 82 ns after rst_n at ss_cold, 0.6 V, and 120 ns with the control drawn and extracted. The high side of the cell now stays above 0.98 vdd through the release.
+     - The write data is held at 0 until the control's ``ready`` is set, which needs rst_n high, the enable low and both bitlines above the restore trip. The start tree launches go and line_in only after ``ready``. The least time from rst_n rising to start rising is 150 ns; ``ready`` comes 99 ns after rst_n at ss_cold, 0.6 V, with the core and control drawn and extracted. The high side of the cell now stays above 0.98 vdd through the release.
      - The event generator's bench (``eg_function``) prints ``release_dip_vdd``, ``release_ns`` and ``ready_ns`` at every corner. func and convert start their first conversion 150 ns after rst_n rises.
    * - C2
      - The read detector trips near ground
      - The falling bitline was at 0.069 V (0.11 vdd) at tt, 0.6 V when rdd crossed half rail.
      - serious
-     - Wider read inverters with a strong pMOS (1.2 um nMOS, 4.8 um pMOS) and a word-line driver that drops the word line one gate after the read inverter in the read phase. The read now ends at 0.39 to 0.45 vdd at 1.32 V and 0.26 vdd at tt, 0.6 V, but only at 0.13 vdd at ss_cold, 0.6 V. Near 0.6 V every device sits near threshold and the read inverter lags the bitline by several ns, so the target band of 0.4 to 0.5 vdd is missed at low rail. See the design notes.
+     - Wider read inverters with a strong pMOS (1.2 um nMOS, 4.8 um pMOS) and a word-line driver that drops the word line one gate after the read inverter in the read phase. The read now ends at 0.37 to 0.43 vdd at 1.32 V and 0.25 vdd at tt, 0.6 V, but only at 0.12 vdd at ss_cold, 0.6 V, core and control extracted. Near 0.6 V every device sits near threshold and the read inverter lags the bitline by several ns, so the target band of 0.4 to 0.5 vdd is missed at low rail. See the design notes.
      - The event generator's bench prints ``trip_min_vdd`` and ``cut_min_vdd`` at every corner. Listed in ``signoff/pending`` as ``read-trip`` for 0.6 V.
    * - C3
      - Outputs and inner wires unloaded
      - No bench loaded therm or rbit, and the inverting latch had its storage node on the pin.
      - serious
-     - Each capture latch drives its pin through its own inverter. Every output (therm, done, rbit) drives a kit inv_1 and 10 fF of wire in every whole-circuit bench (``bench/keeprail_dut.inc``). The wires between the event generator's control and core carry estimates stated in ``ip/eventgen.sp``; the core itself is drawn and extracted.
+     - Each capture latch drives its pin through its own inverter. Every output (therm, done, rbit) drives a kit inv_1 and 10 fF of wire in every whole-circuit bench (``bench/keeprail_dut.inc``). The wires between the event generator's control and core carry estimates stated in ``ip/eventgen.sp``; the core and the control are each drawn and extracted.
      - Every whole-circuit bench.
    * - C4
      - Code read late

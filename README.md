@@ -86,7 +86,7 @@ The subcircuit's pins are, in this order:
 ## Conversion protocol
 
 1. Hold rst_n low while the rail ramps and for at least 600 ns after the rail is up, so that the line flushes what power-up left in it.
-2. Raise start at least 150 ns after rst_n has risen, and only while done is low. The event generator raises its internal ready 82 ns after rst_n at ss_cold, 0.6 V (120 ns with its control drawn), and the start tree holds an earlier start until then.
+2. Raise start at least 150 ns after rst_n has risen, and only while done is low. The event generator raises its internal ready 99 ns after rst_n at ss_cold, 0.6 V, and the start tree holds an earlier start until then.
 3. done rises when therm has been captured. Take the code, which is the number of therm bits set.
 4. Keep start high until the code has been taken, then lower it.
 5. done falls only after start has fallen, the event generator has returned to idle and the start edge has left the line's tail, so the next conversion always starts on an empty line.
@@ -123,36 +123,36 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OP
 
 ## Results
 
-The datasheet (`doc/datasheet.rst`) gives every figure with the run that made it. The summary below comes from `signoff sim` runs of this revision, with the event generator's core drawn and extracted and every other block schematic, in ngspice 45 with the kit's PSP models. `bash .ci/run` reruns all of them, and `build/signoff/keeprail/spec/table.md` then holds the full table.
+The datasheet (`doc/datasheet.rst`) gives every figure with the run that made it. The summary below comes from the clean-clone `bash .ci/run` of revision 4071758, with the event generator's core and control drawn and extracted and every other block schematic, in ngspice 45 with the kit's PSP models. `bash .ci/run` reruns all of them, and `build/signoff/keeprail/spec/table.md` then holds the full table.
 
 | Figure | Limit | Where | Value | Status |
 |---|---|---|---|---|
 | func errors (power-up, three conversions) | 0 | tt at 0.6, 0.8 and 1.32 V, every corner at its own rail | 0 | met |
 | Crossings (ss and ff with both passive corners, ff at 0.6 V) | 0 errors | `make crossings` | 0 in func and in the event generator's bench | met |
 | Reset inside a conversion, start held high | 0 errors | tt, 0.8 V | 0 | met |
-| Code at 0.6 / 0.8 / 0.9 / 1.2 V | in rail order | tt | 48 / 35 / 29 / 19 | met |
-| Order margin | at least 1 code | every corner | 4 (fs_hot) | met |
-| Mean step 0.6 to 0.9 V | at most 30 mV | every corner | 20 mV (ff_hot, fs_hot) | met |
-| Conversion at 0.6 V | at most 1000 ns | every corner | 403 ns (ss_cold) | met |
+| Code at 0.6 / 0.8 / 0.9 / 1.2 V | in rail order | tt | 49 / 35 / 29 / 19 | met |
+| Order margin | at least 1 code | every corner | 5 (ff_hot, sf_cold, fs_hot) | met |
+| Mean step 0.6 to 0.9 V | at most 30 mV | every corner | 20 mV (fs_hot) | met |
+| Conversion at 0.6 V | at most 1000 ns | every corner | 399 ns (ss_cold) | met |
 | Conversion at 1.2 V | at most 20 ns | every corner | 9.1 ns (ss_cold) | met |
-| Energy at 1.2 V | at most 6 pJ | tt | 6.61 pJ | missed, pending |
-| Idle current, 1.32 V, 85 C | at most 2 uA | ff_hot | 1.14 uA (encoder leakage 8.85 uA beside it, from its own deck) | met |
-| Sigma before trim, 0.6 V | at most 45 mV | tt, 30 samples | 22.0 mV | met |
-| Event generator alone at 0.6 V | 0 errors, data skew at most 2 % | every corner, core and control extracted | 0, 0.11 % at tt; DRC 0, LVS matched, core 1549 um2, control 1214 um2 | met (`signoff/eventgen.toml`) |
+| Energy at 1.2 V | at most 6 pJ | tt | 7.01 pJ | missed, pending |
+| Idle current, 1.32 V, 85 C | at most 2 uA | ff_hot | 1.18 uA (encoder leakage 8.85 uA beside it, from its own deck) | met |
+| Sigma before trim, 0.6 V | at most 45 mV | tt, 30 samples | 20.2 mV | met |
+| Event generator alone at 0.6 V | 0 errors, data skew at most 2 % | every corner, core and control extracted | 0, 0.12 % at tt; DRC 0, LVS matched, core 1549 um2, control 1123 um2 | met (`signoff/eventgen.toml`) |
 | Code reversals, 0.6 to 1.32 V | 0 | model, every corner, -40, 25 and 85 C | 0 | met |
-| Model's data skew of t_eg, 0.6 to 1.32 V | at most 2 % | model, tt, 25 C | 0.19 %; 28.8 % with the bl capacitor left open (planted fault) | met |
-| Error after trim, 0.6 to 1.0 V | at most 60 mV | model, every corner, -40, 25 and 85 C | 148 mV (ff_hot, -40 C); 10.3 mV at tt, 25 C | missed, pending |
-| Model against the circuit at 0.8 V | at most 2 codes | every corner | 2 (fs_hot), 1 elsewhere | met |
+| Model's data skew of t_eg, 0.6 to 1.32 V | at most 2 % | model, tt, 25 C | 0.11 %; 29.2 % with the bl capacitor left open (planted fault) | met |
+| Error after trim, 0.6 to 1.0 V | at most 60 mV | model, every corner, -40, 25 and 85 C | 126 mV (ss_cold, 85 C); 9.3 mV at tt, 25 C | missed, pending |
+| Model against the circuit at 0.8 V | at most 2 codes | every corner | 1 | met |
 | Encoder testbench and reset test | 0 errors, 0 unknown outputs | Icarus | 0 and 0 | met |
 | Encoder routing, slack at slow and fast Liberty, 5 % derate | 0, at least 0 ns | OpenROAD flow | 0, 0.36 ns, 0.099 ns (`bash flow/run.sh`) | met |
 
 ### Code against rail
 
-At tt and 25 C, with the extracted core (`signoff sim signoff/keeprail.toml convert --corner tt`):
+At tt and 25 C, with the extracted event generator (`signoff sim signoff/keeprail.toml convert --corner tt`, and the same in the clean-clone `bash .ci/run` of 4071758):
 
 | Rail | 0.6 V | 0.8 V | 0.9 V | 1.2 V |
 |---|---|---|---|---|
-| Code | 48 | 35 | 29 | 19 |
+| Code | 49 | 35 | 29 | 19 |
 
 The encoder's code adds the trim to this count. Its clock at 50 MHz is timed from 1.08 V up; below that, the datasheet gives the highest clock at each rail.
 

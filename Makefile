@@ -36,7 +36,7 @@ generate:
 sweeps:
 	$(PYTHON) model/sweeps.py --jobs $(JOBS) sweeps $(foreach v,$(SKIP_RAILS),--skip-rail $(v))
 
-# run each block's shortest bench at the crossings, outside CI (about 50 minutes on 4 cores, results in build/crossings)
+# run each block's shortest bench at the crossings, outside CI (about 40 minutes on 4 cores, results in build/crossings)
 crossings: layout
 	$(PYTHON) bench/crossings.py --jobs 4
 

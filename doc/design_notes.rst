@@ -351,7 +351,7 @@ Reaching 6 pJ needs about 0.5 pC less. The bitline capacitance is the remaining 
 Crossings
 ~~~~~~~~~
 
-The crossings were run once, outside CI, by ``make crossings`` (``bench/crossings.py``, four runs at a time, one core each). Each crossing runs the event generator's own bench (``signoff/crossings_eventgen.toml``, extracted core) and func, the shortest bench that holds the start tree, the line, the stop tree and the capture bank (``signoff/crossings.toml``, extracted core). Both files add the two passives-against-transistors corners to the specification's five. At ss_cold, ss_bcs and ff_wcs, func also ran at 0.8 and 1.32 V, since the rails of ``function_tt`` apply at every corner named on the command line.
+The crossings are run outside CI by ``make crossings`` (``bench/crossings.py``, four runs at a time, one core each). The table below is from its run on 6e53997, with the control sized for its wires. Each crossing runs the event generator's own bench (``signoff/crossings_eventgen.toml``) and func, the shortest bench that holds the start tree, the line, the stop tree and the capture bank (``signoff/crossings.toml``), both with the core and the control extracted. Both files add the two passives-against-transistors corners to the specification's five. At ss_cold, ss_bcs and ff_wcs, func also ran at 0.8 and 1.32 V, since the rails of ``function_tt`` apply at every corner named on the command line.
 
 .. list-table::
    :header-rows: 1
@@ -363,26 +363,26 @@ The crossings were run once, outside CI, by ``make crossings`` (``bench/crossing
      - func at 0.8 and 1.32 V
    * - Slow and cold
      - ss, -40 C, res and cap wcs
-     - 0 errors, t_eg 344 ns, read ends at 0.13 vdd
-     - 0 errors, codes 53, 53, 53, 403 ns
+     - 0 errors, t_eg 341 ns, read ends at 0.12 vdd
+     - 0 errors, codes 53, 53, 53, 399 ns
      - 0 errors
    * - Fast and hot at low supply
      - ff, 85 C, res and cap bcs, 0.6 V
-     - 0 errors, t_eg 29.9 ns, read ends at 0.38 vdd
-     - 0 errors, codes 42, 42, 42, 35.7 ns
+     - 0 errors, t_eg 30.4 ns, read ends at 0.37 vdd
+     - 0 errors, codes 43, 43, 43, 36.2 ns
      - not run (func at ff_hot, 1.32 V runs in CI)
    * - Slow transistors, fast passives
      - ss, -40 C, res and cap bcs
-     - 0 errors, t_eg 328 ns, read ends at 0.12 vdd
-     - 0 errors, codes 56, 57, 56, 387 ns
+     - 0 errors, t_eg 325 ns, read ends at 0.11 vdd
+     - 0 errors, codes 56, 56, 56, 383 ns
      - 0 errors
    * - Fast transistors, slow passives
      - ff, 85 C, res and cap wcs
-     - 0 errors, t_eg 31.2 ns, read ends at 0.40 vdd
-     - 0 errors, codes 39, 39, 39, 37.0 ns
+     - 0 errors, t_eg 31.7 ns, read ends at 0.39 vdd
+     - 0 errors, codes 40, 40, 40, 37.5 ns
      - 0 errors
 
-No block stopped working or missed a row at a crossing, so none of them became a row of the project's own configuration. The code at ss_bcs moves by one between the bl-side and blb-side reads, which ``eg_data_symmetry`` bounds on the event generator's bench. The wall times (40 to 48 minutes for func at the slow corners) include the extra rails and a machine shared with other runs.
+No block stopped working or missed a row at a crossing, so none of them became a row of the project's own configuration. The data skew of t_eg at the crossings is at most 0.13 % (ss_bcs). With the first control the code at ss_bcs moved by one between the bl-side and blb-side reads. The wall times (30 to 36 minutes for func at the slow corners, where it runs at three rails one after another) were taken on a machine shared with another run.
 
 Design failures
 ---------------

@@ -109,7 +109,7 @@ To run the whole circuit at the typical corner, converting at 0.6, 0.8, 0.9 and 
 make demo
 ```
 
-The demo runs the convert testbench through `signoff sim` on one core and takes 18 to 23 minutes. Every 30 s it prints the time so far and the step that the run has reached. At the end it prints a table of rail and code, with the conversion time and the energy where the testbench prints them, followed by signoff's verdict on each row. A figure that misses its limit is marked `missed` and does not stop the demo. The demo exits with 0 when the circuit converted at every rail, and with 1 when the run failed or gave no code at a rail. `python3 bench/demo.py --corner ff_hot` runs it at another corner of `signoff/keeprail.limits.toml`.
+The demo runs the convert testbench through `signoff sim` on one core and takes 14 to 23 minutes. Every 30 s it prints the time so far and the step that the run has reached. At the end it prints a table of rail and code, with the conversion time and the energy where the testbench prints them, followed by signoff's verdict on each row. A figure that misses its limit is marked `missed` and does not stop the demo. The demo exits with 0 when the circuit converted at every rail, and with 1 when the run failed or gave no code at a rail. `python3 bench/demo.py --corner ff_hot` runs it at another corner of `signoff/keeprail.limits.toml`.
 
 The demo leaves its results in `build/demo`:
 
@@ -165,7 +165,7 @@ The encoder's code adds the trim to this count. Its clock at 50 MHz is timed fro
 | `make generate` | Rewrites the tap-plan netlists from `ip/gen_taps.py`. |
 | `make table` | Rebuilds the five-corner transfer table in `build/model/transfer.csv` (`make table-commit` copies it to `model/transfer.csv`). |
 | `make sweeps` | Runs the block sweeps behind the design notes (about 25 minutes, outside CI). |
-| `make crossings` | Runs each block's shortest testbench at the crossings (about 50 minutes on 4 cores, outside CI). |
+| `make crossings` | Runs each block's shortest testbench at the crossings (about 40 minutes on 4 cores, outside CI). |
 | `make decode` | Rebuilds the model's typical decode, `model/decode.csv` (about 2 minutes on 8 cores). |
 | `make plots` | Runs the model at every corner and temperature and draws the datasheet's plots (about 20 minutes on 8 cores). |
 

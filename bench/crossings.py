@@ -14,11 +14,12 @@ EVENTGEN = "signoff/crossings_eventgen.toml"
 
 # Each crossing runs the event generator's own bench and func, the
 # shortest bench that holds the start tree, line, stop tree and capture bank.
+# The event generator's corners carry their rail in their names.
 CROSSINGS = (
-    ("slow and cold", "ss_cold", ()),
-    ("fast and hot at low supply", "ff_hot", ("--at", "vdd=0.6")),
-    ("slow transistors, fast passives", "ss_bcs", ()),
-    ("fast transistors, slow passives", "ff_wcs", ()),
+    ("slow and cold", {EVENTGEN: ("ss_cold_0v6", ()), WHOLE: ("ss_cold", ())}),
+    ("fast and hot at low supply", {EVENTGEN: ("ff_hot_0v6", ()), WHOLE: ("ff_hot", ("--at", "vdd=0.6"))}),
+    ("slow transistors, fast passives", {EVENTGEN: ("ss_bcs_0v6", ()), WHOLE: ("ss_bcs", ())}),
+    ("fast transistors, slow passives", {EVENTGEN: ("ff_wcs_0v6", ()), WHOLE: ("ff_wcs", ())}),
 )
 BENCHES = ((EVENTGEN, "eventgen", ("t_eg_1_ns", "trip_min_vdd", "ready_ns")),
            (WHOLE, "func", ("code_1", "code_2", "t_conv_1_ns")))
@@ -89,8 +90,8 @@ def main():
     parser.add_argument("--every", type=float, default=60, help="seconds between progress lines")
     args = parser.parse_args()
 
-    jobs = [Job(title, corner, extra, config, bench, shown)
-            for title, corner, extra in CROSSINGS for config, bench, shown in BENCHES]
+    jobs = [Job(title, *corners[config], config, bench, shown)
+            for title, corners in CROSSINGS for config, bench, shown in BENCHES]
     # start the short benches first, so that their results show early
     order = sorted(jobs, key=lambda job: job.bench != "eventgen")
     began = time.monotonic()

@@ -356,6 +356,42 @@ def mean_step_mv(code_low, code_high, rail_low=0.6, rail_high=0.9):
     return (rail_high - rail_low) * 1e3 / span
 
 
+def first_edge(time, wave, level, rising, t_from, t_to):
+    """First crossing of wave in (t_from, t_to]; a missing edge cannot be measured."""
+    edges = crossings(time, wave, level, rising)
+    edges = edges[(edges > t_from) & (edges <= t_to)]
+    if edges.size == 0:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} edge between "
+                           f"{t_from * 1e9:.4g} and {t_to * 1e9:.4g} ns")
+    return float(edges[0])
+
+
+def stage_delay(first, last, stages):
+    """Mean line stage delay from the edge's arrival at two taps `stages` apart."""
+    if stages <= 0:
+        raise MeasureError("the two taps must be in line order")
+    if not last > first:
+        raise MeasureError("the edge reached the later tap first")
+    return (last - first) / stages
+
+
+def leaf_spread(clk_rises, clkb_falls):
+    """Skew over the leaves and the largest clk-clkb gap within one leaf, in seconds.
+
+    The skew is the larger of the spreads of the clk rises and of the clkb
+    falls over the leaves; the gap is the largest |clk rise - clkb fall| of a leaf.
+    """
+    rises = np.asarray(clk_rises, dtype=float)
+    falls = np.asarray(clkb_falls, dtype=float)
+    if rises.size < 2 or rises.shape != falls.shape:
+        raise MeasureError("leaf spread needs a clk and a clkb edge of at least two leaves")
+    if not (np.all(np.isfinite(rises)) and np.all(np.isfinite(falls))):
+        raise MeasureError("a leaf edge is missing")
+    skew = max(float(rises.max() - rises.min()), float(falls.max() - falls.min()))
+    gap = float(np.max(np.abs(rises - falls)))
+    return skew, gap
+
+
 def data_skew_pct(delays):
     """Spread of the event generator's delay over the conversions, in percent
     of their mean. The read data alternates, so the spread is the difference

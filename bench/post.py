@@ -7,11 +7,15 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "ip"))
 
 import measure  # noqa: E402
+from gen_taps import LEAVES, reference_taps, tap_positions  # noqa: E402
 
 BLOCKS = ("start", "eg", "line", "stop", "cap")
 RAILS = (0.6, 0.8, 0.9, 1.2)
+# the last conversion only times the stop tree at the top of the range
+EXTRA_RAILS = (1.32,)
 
 
 def run_dir():
@@ -58,12 +62,12 @@ def convert(folder):
     level = 0.5 * vdd
     released = measure.reset_release(time, measure.signal(waves, "v(rst_n)") - level, 0.0)
     found = measure.conversions(time, start - level, done - level, 0.0, after=released)
-    if len(found) != len(RAILS) + 1:
-        raise measure.MeasureError(f"{len(found)} conversions, expected {len(RAILS) + 1}")
+    if len(found) != len(RAILS + EXTRA_RAILS) + 1:
+        raise measure.MeasureError(f"{len(found)} conversions, expected {len(RAILS + EXTRA_RAILS) + 1}")
     codes = {}
     times = {}
     settle = -float("inf")
-    for rail, conv in zip(RAILS, found[1:]):
+    for rail, conv in zip(RAILS + EXTRA_RAILS, found[1:]):
         if conv["done_rise"] is None or conv["done_fall"] is None:
             raise measure.MeasureError(f"conversion at {rail} V did not finish")
         when = measure.sample_time(conv)
@@ -71,22 +75,30 @@ def convert(folder):
         if abs(here - rail) > 0.02:
             raise measure.MeasureError(f"rail reads {here:.3f} V during the {rail} V conversion")
         bits = measure.sample_bits(time, bank, when, here / 2)
+        tag = str(rail).replace('.', 'v')
+        print(f"code_{tag} = {measure.code_of(bits)}")
+        print(f"bubbles_{tag} = {measure.bubbles(bits)}")
+        skew, gap, stage = leaf_timing(waves, time, conv, here / 2)
+        print(f"t_stage_{tag}_ps = {stage * 1e12:.4g}")
+        print(f"leaf_skew_stages_{tag} = {skew / stage:.3g}")
+        print(f"clk_gap_stages_{tag} = {gap / stage:.3g}")
+        if rail in EXTRA_RAILS:
+            continue
         codes[rail] = measure.code_of(bits)
         times[rail] = conv["done_rise"] - conv["start"]
         settle = max(settle, measure.settle_time(time, bank, here / 2, conv["start"], when, conv["done_rise"]))
-        tag = str(rail).replace('.', 'v')
-        print(f"code_{tag} = {codes[rail]}")
-        print(f"bubbles_{tag} = {measure.bubbles(bits)}")
     print(f"t_settle_ns = {settle * 1e9:.4g}")
     print(f"order_margin = {measure.order_margin(codes)}")
     print(f"mean_step_mv = {measure.mean_step_mv(codes[0.6], codes[0.9]):.4g}")
     print(f"t_conv_0v6_ns = {times[0.6] * 1e9:.4g}")
     print(f"t_conv_1v2_ns = {times[1.2] * 1e9:.4g}")
 
-    # one whole start cycle at 1.2 V, to the next start or the end
-    last = found[-1]
+    # one whole start cycle at 1.2 V, up to just before the rail steps to 1.32 V
+    last = found[1 + RAILS.index(1.2)]
     t0 = last["start"] - 1e-9
-    t1 = min(last["done_fall"] + 20e-9, float(time[-1]))
+    t1 = min(last["done_fall"] + 19e-9, float(time[-1]))
+    if abs(measure.value_at(time, vdd, t1) - 1.2) > 0.01:
+        raise measure.MeasureError("the rail moved inside the 1.2 V start cycle")
     total = 0.0
     energy = 0.0
     for block in BLOCKS:
@@ -97,6 +109,26 @@ def convert(folder):
         print(f"charge_{block}_1v2_pc = {q * 1e12:.4g}")
     print(f"charge_total_1v2_pc = {total * 1e12:.4g}")
     print(f"energy_1v2_pj = {energy * 1e12:.4g}")
+
+
+def leaf_timing(waves, time, conv, level):
+    """Leaf skew, clk-clkb gap and the line's stage delay in one conversion, in seconds."""
+    rises, falls = [], []
+    for leaf in range(LEAVES):
+        rises.append(measure.first_edge(time, measure.signal(waves, f"v(xdut.clk{leaf})"), level, True,
+                                        conv["start"], conv["done_rise"]))
+        falls.append(measure.first_edge(time, measure.signal(waves, f"v(xdut.clkb{leaf})"), level, False,
+                                        conv["start"], conv["done_rise"]))
+    skew, gap = measure.leaf_spread(rises, falls)
+
+    # time a stage between two taps of the same polarity, which the edge always reaches
+    taps = tap_positions()
+    low, high = reference_taps(taps)
+    rising = taps[low] % 2 == 0
+    arrivals = [measure.first_edge(time, measure.signal(waves, f"v(xdut.tap{index})"), level, rising,
+                                   conv["start"], conv["done_fall"]) for index in (low, high)]
+    stage = measure.stage_delay(arrivals[0], arrivals[1], taps[high] - taps[low])
+    return skew, gap, stage
 
 
 # mismatch

@@ -328,7 +328,7 @@ The clean-clone ``.ci/run`` of the 125-stage build took about 40 minutes on 8 co
 Energy at 1.2 V
 ~~~~~~~~~~~~~~~
 
-``signoff sim signoff/keeprail.toml convert --corner tt`` on the 130-stage build with the extracted core gave 6.61 pJ a conversion at 1.2 V against the 6 pJ of the specification. The charge drawn from the rail in one start cycle splits as 2.51 pC for the event generator, 1.56 pC for the line, 0.88 pC for the stop tree, 0.50 pC for the capture bank and 0.08 pC for the start tree. The event generator's share is set mostly by its two 0.6 pF bitlines: the write pulls one of them to ground and the read takes the other down to 0.4 to 0.45 vdd, and both are recharged from the rail.
+The first three attempts are kept in the first table. They left the energy at 7.01 pJ once the control was drawn and sized for its wires, against the 6 pJ of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -346,7 +346,51 @@ Energy at 1.2 V
      - ``signoff sim signoff/eventgen.toml eventgen --corner tt --at vdd=1.2 --schematic`` on a copy
      - Event generator 2.50 to 2.34 pC a cycle and t_eg 5.80 to 5.95 ns, so about 6.42 pJ in all. Not built, because it misses 6 pJ too and would need the core redrawn and the write margin at sf_cold checked again.
 
-Reaching 6 pJ needs about 0.5 pC less. The bitline capacitance is the remaining lever, and it sets t_eg, the counts and the trim, so it belongs to a new line and event generator study rather than a resize. ``energy_1v2`` stays unmet with 6.61 pJ as its best figure.
+Two parts of the charge did no work. At 1.2 V the edge is captured near stage 46, but it ran on through all 130 stages and back, so about two thirds of the line's 1.56 pC came after capture. The stop tree's 29 four-times inverters drove 64 latch clock pins, and because the latches were dealt round the twelve leaves, each leaf's clock pair ran the whole length of the bank. The next two attempts cut these two parts and leave the bitlines alone. Each row below is ``signoff sim signoff/keeprail.toml convert`` with the event generator's core and control extracted and the other blocks schematic. The charges are those of one start cycle at 1.2 V, tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Build
+     - Event generator
+     - Line
+     - Stop tree
+     - Capture bank
+     - Start tree
+     - Energy
+     - Leaf skew and clk-clkb gap, 1.32 V
+   * - 0d8ed15, before
+     - 2.83 pC
+     - 1.56 pC
+     - 0.88 pC
+     - 0.50 pC
+     - 0.10 pC
+     - 7.01 pJ
+     - 0.02 and 0.35 stage at tt, 0.03 and 0.38 at fs_hot
+   * - Attempt 4: halt gate, eight leaves in groups, inverter ahead of clk
+     - 2.83 pC
+     - 0.78 pC
+     - 0.53 pC
+     - 0.49 pC
+     - 0.10 pC
+     - 5.65 pJ
+     - 0.05 and 0.28 at tt, 0.05 and 0.31 at fs_hot
+   * - Attempt 5: pass gate ahead of clkb, start tree dummies (built)
+     - 2.83 pC
+     - 0.78 pC
+     - 0.55 pC
+     - 0.49 pC
+     - 0.12 pC
+     - 5.70 pJ
+     - 0.05 and 0.05 at tt, 0.05 and 0.05 at fs_hot
+
+Attempt 4 gates the line after stage 62 with a NAND (``line_gate``, stage 63) whose second input is ``run``. The stop tree drops run once the last leaf's clock is high while stop is high, and holds it low until done falls. At 1.2 V the edge then stops at stage 62. At 0.6 V it is already past the gate when the bank closes, so run only parks the stages behind it after every latch is shut. The done logic watches stage 62's output (``last``) instead of the line's end, because that node is the last one that the edge always reaches. The stages past the gate are parked from capture on, so they empty ahead of any later edge. The gate's input device and pull-up match the line stage, so stage 62 sees the same load as any other stage.
+
+The latches now go to eight leaves in contiguous groups of eight, four branches of two leaves each, with two-times inverters sized for about 8 latch pins and 25 um of wire. The first leaf drove clk through an inverter behind clkb's driver. That left clk up to 0.47 stage behind clkb at 0.6 V and 0.31 stage at fs_hot, 1.32 V, over the 0.3 stage that the project holds (``leaf_skew`` and ``clock_gap`` in ``signoff/keeprail.toml``). In attempt 5 each clock passes two elements from the branch, an inverter ahead of clk's driver and an always-on pass gate ahead of clkb's, so the gap is 0.02 to 0.23 stage at every corner and rail, and the skew between leaves at most 0.06 stage. No conversion at any corner and rail showed a bubble, before or after.
+
+The start tree's dummy load on line_in was also too small. go drives the control's C-element, NAND2 and NAND3 inputs, about 8.9 um of gate since the control was sized for its wires, and line_in only one line stage and a dummy inverter. Two four-times dummy inverters on line_in bring the launch skew to 1 ps at ff_hot (``signoff sim signoff/start_tree.toml launch``). They cost 0.02 pC.
+
+Attempt 5 gives 5.70 pJ at tt and 5.66 to 5.80 pJ at the other corners, with codes 47, 35, 29 and 19 at tt (49, 35, 29 and 19 before, since the stop tree is now faster). func at sf_cold read code 58 at 0.6 V, with the edge at stage 110, past the gate, and 0 errors at 0.6, 0.8 and 1.32 V (``signoff sim signoff/keeprail.toml func --corner sf_cold``). The bitline capacitance was not changed.
 
 Crossings
 ~~~~~~~~~

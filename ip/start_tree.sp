@@ -11,7 +11,6 @@ xs1 start start_n vdd vss kr_inv
 xr1 rst_n rst vdd vss kr_inv
 xy1 ready ready_n vdd vss kr_inv
 xg0 start_n rst ready_n launch vdd vss kr_nor3
-cwrdy ready vss 10f
 
 * matched branches, two stages each
 xa1 launch go_n vdd vss kr_inv
@@ -20,9 +19,10 @@ xb1 launch line_n vdd vss kr_inv
 xb2 line_n line_in vdd vss kr_inv4
 
 * matched loads
-* go sees the event generator's three gate inputs and about 60 um of wire;
-* line_in sees one line stage, so a dummy stage and the same wire go on it.
-cwgo go vss 12f
-cwln line_in vss 12f
+* go drives the control's C-element, NAND2 and NAND3 inputs, about 8.9 um
+* of gate, but line_in only one line stage, so dummies of about 6.8 um
+* even them out. Their wires are in the top level.
 xdum line_in dum vdd vss kr_inv
+xdum2 line_in dum2 vdd vss kr_inv4
+xdum3 line_in dum3 vdd vss kr_inv4
 .ends start_tree

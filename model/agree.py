@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "bench"))
 
 import keeprail_model as model  # noqa: E402
+import block_runs as runs  # noqa: E402
 import measure  # noqa: E402
 
 TOP = ROOT / "ip" / "keeprail.sp"
@@ -31,17 +32,17 @@ def top_level():
 def circuit_times(setting):
     reset = RAMP[1] + RESET_AFTER_RAMP
     start = reset + START_AFTER_RESET
-    wait = model.guess(setting, model.Point(setting.vdd, setting.temp))
+    wait = runs.guess(setting, model.Point(setting.vdd, setting.temp))
     return {"reset": reset, "start": start, "end": start + 3 * wait + measure.SAMPLE_DELAY + 60e-9}
 
 
 def circuit_deck(setting):
     """One conversion of the whole circuit, as the func testbench drives it but with start held high."""
     times = circuit_times(setting)
-    span = model.spice_time
+    span = runs.spice_time
     return (
-        model.deck_head("keeprail agreement, whole circuit", setting)
-        + model.eventgen_wrapper()
+        runs.deck_head("keeprail agreement, whole circuit", setting)
+        + runs.eventgen_wrapper()
         + top_level()
         + f".include {DUT}\n"
         + "\n"
@@ -97,18 +98,18 @@ def circuit_code(waves, vdd, end):
 
 def main():
     try:
-        setting = model.setting_from_env()
+        setting = runs.setting_from_env()
         print(f"agree: {setting.corner} ({setting.process}), {setting.vdd:.2f} V, {setting.temp:g} C", flush=True)
 
         # run the model at the same corner and rail
-        eg, line, _ = model.simulate(setting, [model.Point(setting.vdd, setting.temp)], noise=False)
+        eg, line, _ = runs.simulate(setting, [model.Point(setting.vdd, setting.temp)], noise=False)
         at_rail = model.transfer(eg, line, (setting.vdd,), setting.temp)
         code_model = at_rail.code[setting.vdd, model.TRIM_STATE]
 
         # run the whole circuit
         print("whole circuit: one conversion after reset", flush=True)
         times = circuit_times(setting)
-        text, status, seconds = model.run_ngspice(setting.folder, "agree", circuit_deck(setting))
+        text, status, seconds = runs.run_ngspice(setting.folder, "agree", circuit_deck(setting))
         errors = model.sweeps.parse_log(text)[2]
         if status != 0 or errors:
             raise model.ModelError(f"{setting.folder / 'agree.log'}: ngspice exit status {status}"

@@ -370,3 +370,45 @@ def test_data_skew_order_does_not_matter():
 def test_data_skew_needs_two_good_delays(delays):
     with pytest.raises(measure.MeasureError):
         measure.data_skew_pct(delays)
+
+
+# stop-tree leaves
+
+def test_first_edge_inside_the_window():
+    time = np.arange(101) * 0.1e-9
+    wave = np.zeros(101)
+    wave[31:71] = 1.0
+    assert measure.first_edge(time, wave, 0.5, True, 0, 10e-9) == pytest.approx(3.05e-9)
+    assert measure.first_edge(time, wave, 0.5, False, 0, 10e-9) == pytest.approx(7.05e-9)
+    with pytest.raises(MeasureError):
+        measure.first_edge(time, wave, 0.5, True, 4e-9, 10e-9)
+
+
+def test_stage_delay_known_answer_and_order():
+    assert measure.stage_delay(1e-9, 4.4e-9, 34) == pytest.approx(0.1e-9)
+    with pytest.raises(MeasureError):
+        measure.stage_delay(4.4e-9, 1e-9, 34)
+    with pytest.raises(MeasureError):
+        measure.stage_delay(1e-9, 4.4e-9, 0)
+
+
+def test_leaf_spread_known_answer():
+    rises = [10e-12, 14e-12, 12e-12]
+    falls = [8e-12, 9e-12, 30e-12]
+    skew, gap = measure.leaf_spread(rises, falls)
+    assert skew == pytest.approx(22e-12)
+    assert gap == pytest.approx(18e-12)
+
+
+def test_leaf_spread_gap_sign_and_order():
+    skew, gap = measure.leaf_spread([20e-12, 10e-12], [10e-12, 20e-12])
+    assert skew == pytest.approx(10e-12)
+    assert gap == pytest.approx(10e-12)
+    assert measure.leaf_spread([10e-12, 20e-12], [20e-12, 10e-12]) == pytest.approx((skew, gap))
+
+
+@pytest.mark.parametrize("rises, falls", [([1e-12], [1e-12]), ([1e-12, 2e-12], [1e-12]),
+                                          ([1e-12, float("nan")], [1e-12, 2e-12])])
+def test_leaf_spread_needs_every_leaf(rises, falls):
+    with pytest.raises(MeasureError):
+        measure.leaf_spread(rises, falls)

@@ -14,9 +14,10 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import agree  # noqa: E402
 import keeprail_model as model  # noqa: E402
+import block_runs as runs  # noqa: E402
 import sweeps  # noqa: E402
 
-TT = model.Setting("tt", "tt", 0.8, 25.0, CASES, CASES, CASES)
+TT = runs.Setting("tt", "tt", 0.8, 25.0, CASES, CASES, CASES)
 
 
 def log(name):
@@ -30,7 +31,7 @@ def linear_table():
 
 
 def point_values(kind, rail):
-    pieces = model.split_log(log(f"model_{kind}.log"), kind)
+    pieces = runs.split_log(log(f"model_{kind}.log"), kind)
     reload_text, text = pieces[rail, 25.0]
     values, failed, errors = sweeps.parse_log(text)
     assert not errors
@@ -40,23 +41,23 @@ def point_values(kind, rail):
 # read the batched logs
 
 def test_log_splits_into_points():
-    pieces = model.split_log(log("model_eg.log"), "eg")
+    pieces = runs.split_log(log("model_eg.log"), "eg")
     assert sorted(pieces) == [(0.6, 25.0), (0.8, 25.0)]
 
 
 def test_repeated_point_fails():
     with pytest.raises(model.ModelError, match="twice"):
-        model.split_log(log("model_eg.log") * 2, "eg")
+        runs.split_log(log("model_eg.log") * 2, "eg")
 
 
 def test_other_kind_of_log_fails():
     with pytest.raises(model.ModelError, match="holds a line point"):
-        model.split_log(log("model_line.log"), "eg")
+        runs.split_log(log("model_line.log"), "eg")
 
 
 def test_eg_point_from_log():
     values, failed, _ = point_values("eg", 0.8)
-    result = model.eg_point(values, failed, TT, model.Point(0.8, 25.0))
+    result = runs.eg_point(values, failed, TT, model.Point(0.8, 25.0))
     # conversion 1 reads 1, conversion 2 reads 0
     assert result["t_eg"][1] * 1e9 == pytest.approx(29.38095 - 8.999754, abs=1e-4)
     assert result["t_eg"][0] * 1e9 == pytest.approx(77.92723 - 57.52408, abs=1e-4)
@@ -65,35 +66,35 @@ def test_eg_point_from_log():
 
 
 def test_truncated_eg_log_is_run_again():
-    pieces = model.split_log(log("model_eg_truncated.log"), "eg")
+    pieces = runs.split_log(log("model_eg_truncated.log"), "eg")
     values, failed, _ = sweeps.parse_log(pieces[0.6, 25.0][1])
-    with pytest.raises(model.RetryError, match="missing"):
-        model.eg_point(values, failed, TT, model.Point(0.6, 25.0))
+    with pytest.raises(runs.RetryError, match="missing"):
+        runs.eg_point(values, failed, TT, model.Point(0.6, 25.0))
 
 
 def test_failed_operating_point_is_run_again_shunted():
     point = model.Point(0.6, 25.0, scale=2)
-    again = model.next_try(point, ["Error: Transient op failed, timestep too small"])
+    again = runs.next_try(point, ["Error: Transient op failed, timestep too small"])
     assert again == model.Point(0.6, 25.0, scale=2, fine=1, shunt=True)
-    assert model.next_try(again, ["Error: Transient op failed, timestep too small"]) is None
+    assert runs.next_try(again, ["Error: Transient op failed, timestep too small"]) is None
 
 
 def test_time_step_too_small_is_run_again_finer():
     point = model.Point(0.6, 25.0, shunt=True)
-    again = model.next_try(point, ["doAnalyses: TRAN:  Timestep too small; trouble with node vdd"])
+    again = runs.next_try(point, ["doAnalyses: TRAN:  Timestep too small; trouble with node vdd"])
     assert again == model.Point(0.6, 25.0, fine=2, shunt=True)
 
 
 def test_other_errors_are_not_run_again():
-    assert model.next_try(model.Point(0.6, 25.0), ["Error: unknown subckt: eg_core"]) is None
+    assert runs.next_try(model.Point(0.6, 25.0), ["Error: unknown subckt: eg_core"]) is None
 
 
 def test_shunt_goes_last_and_only_where_asked():
     points = [model.Point(0.7, 25.0, shunt=True), model.Point(0.8, 25.0), model.Point(0.6, 25.0)]
-    assert [p.rail for p in model.in_order(points)] == [0.8, 0.6, 0.7]
+    assert [p.rail for p in runs.in_order(points)] == [0.8, 0.6, 0.7]
     body = {"run": "tran 1n 10n\n", "measures": ""}
-    assert "rshunt" not in model.section("eg", points[1], body)
-    assert f"option rshunt={model.SHUNT}" in model.section("eg", points[0], body)
+    assert "rshunt" not in runs.section("eg", points[1], body)
+    assert f"option rshunt={runs.SHUNT}" in runs.section("eg", points[0], body)
 
 
 def fake_run(text, status=1):
@@ -105,50 +106,51 @@ def fake_run(text, status=1):
 def test_part_with_a_failed_operating_point(monkeypatch, tmp_path):
     text = log("model_eg.log").replace("point eg 0.60 25\n",
                                        "point eg 0.60 25\nError: Transient op failed, timestep too small\n")
-    monkeypatch.setattr(model, "run_ngspice", fake_run(text))
+    monkeypatch.setattr(runs, "run_ngspice", fake_run(text))
     points = [model.Point(0.8, 25.0), model.Point(0.6, 25.0)]
-    found, retry, _ = model.run_part("eg", tmp_path, points, lambda p: "", lambda v, f, p, t, d: "ok", False)
+    found, retry, _ = runs.run_part("eg", tmp_path, points, lambda p: "", lambda v, f, p, t, d: "ok", False)
     assert found == {(0.8, 25.0): "ok"}
     assert retry == [model.Point(0.6, 25.0, shunt=True)]
     with pytest.raises(model.ModelError, match="0.60 V 25 C: Error: Transient op failed"):
-        model.run_part("eg", tmp_path, points, lambda p: "", lambda v, f, p, t, d: "ok", True)
+        runs.run_part("eg", tmp_path, points, lambda p: "", lambda v, f, p, t, d: "ok", True)
 
 
 def test_part_with_every_point_read_but_a_bad_status_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(model, "run_ngspice", fake_run(log("model_eg.log")))
+    monkeypatch.setattr(runs, "run_ngspice", fake_run(log("model_eg.log")))
     points = [model.Point(0.8, 25.0), model.Point(0.6, 25.0)]
     with pytest.raises(model.ModelError, match="exit status 1 with every point read"):
-        model.run_part("eg", tmp_path, points, lambda p: "", lambda v, f, p, t, d: "ok", False)
+        runs.run_part("eg", tmp_path, points, lambda p: "", lambda v, f, p, t, d: "ok", False)
 
 
 def test_rbit_not_alternating_fails():
     values, failed, _ = point_values("eg", 0.8)
     values["rbit2"] = 0.8
     with pytest.raises(model.ModelError, match="rbit"):
-        model.eg_point(values, failed, TT, model.Point(0.8, 25.0))
+        runs.eg_point(values, failed, TT, model.Point(0.8, 25.0))
 
 
 def test_line_point_from_log():
     values, failed, _ = point_values("line", 0.8)
-    result = model.line_point(values, failed, model.Point(0.8, 25.0))
-    assert result["tapped_fall"] * 1e12 == pytest.approx(379.104, abs=0.01)
-    assert result["tapped_rise"] * 1e12 == pytest.approx(370.686, abs=0.01)
-    assert result["untapped_fall"] * 1e12 == pytest.approx(309.738, abs=0.01)
-    assert result["t_stop"] * 1e12 == pytest.approx(2682.101 - 1286.094, abs=0.01)
-    assert result["slope"] == pytest.approx(1.8336e9, rel=1e-3)
+    result = runs.line_point(values, failed, model.Point(0.8, 25.0))
+    assert result["tapped_fall"] * 1e12 == pytest.approx(378.041, abs=0.01)
+    assert result["tapped_rise"] * 1e12 == pytest.approx(370.090, abs=0.01)
+    assert result["untapped_fall"] * 1e12 == pytest.approx(309.931, abs=0.01)
+    assert result["gate_fall"] * 1e12 == pytest.approx(3802.314 - 3363.771, abs=0.01)
+    assert result["t_stop"] * 1e12 == pytest.approx(2234.131 - 1288.877, abs=0.01)
+    assert result["slope"] == pytest.approx(1.8158e9, rel=1e-3)
 
 
 def test_line_point_without_clock_is_run_again():
     values, failed, _ = point_values("line", 0.8)
     del values["clk_rise"]
-    with pytest.raises(model.RetryError, match="clk_rise"):
-        model.line_point(values, failed, model.Point(0.8, 25.0))
+    with pytest.raises(runs.RetryError, match="clk_rise"):
+        runs.line_point(values, failed, model.Point(0.8, 25.0))
 
 
 def test_noise_point_from_log(tmp_path):
     shutil.copy(CASES / "model_read_noise.txt", tmp_path / "read_noise_0.80_25.txt")
     values, failed, text = point_values("noise", 0.8)
-    result = model.noise_point(values, failed, model.Point(0.8, 25.0), tmp_path, text)
+    result = runs.noise_point(values, failed, model.Point(0.8, 25.0), tmp_path, text)
     assert result["stage_noise"] == pytest.approx(4.8649e-3, rel=1e-4)
     assert result["read_current"] == pytest.approx(8.7785e-5, rel=1e-4)
 
@@ -157,20 +159,20 @@ def test_noise_under_klu_fails(tmp_path):
     shutil.copy(CASES / "model_read_noise.txt", tmp_path / "read_noise_0.80_25.txt")
     values, failed, text = point_values("noise", 0.8)
     with pytest.raises(model.ModelError, match="Sparse"):
-        model.noise_point(values, failed, model.Point(0.8, 25.0), tmp_path,
+        runs.noise_point(values, failed, model.Point(0.8, 25.0), tmp_path,
                           text.replace("Using SPARSE 1.3", "Using KLU"))
 
 
 def test_missing_or_garbled_spectrum_fails(tmp_path):
     with pytest.raises(model.ModelError):
-        model.read_spectrum(tmp_path / "none.txt")
+        runs.read_spectrum(tmp_path / "none.txt")
     with pytest.raises(model.ModelError):
-        model.read_spectrum(CASES / "model_read_noise_garbled.txt")
+        runs.read_spectrum(CASES / "model_read_noise_garbled.txt")
 
 
 def test_missing_settings_fail():
     with pytest.raises(model.ModelError, match="SIGNOFF_HEADER"):
-        model.setting_from_env({"SIGNOFF_CORNER": "tt"})
+        runs.setting_from_env({"SIGNOFF_CORNER": "tt"})
 
 
 # count along the line
@@ -358,3 +360,52 @@ def test_circuit_code_after_the_run_fails():
 def test_circuit_read_back_zero_fails():
     with pytest.raises(agree.measure.MeasureError, match="read back 0"):
         agree.circuit_code(circuit_waves(rbit_high=False), 0.8, 300e-9)
+
+
+# drawn blocks
+
+EXTRACTED = """\
+.subckt delay_line in run last tap0 tap1 vdd vss
+X0 n1 in vss vss sg13_lv_nmos w=0.15u l=0.25u
+C0 n1 vss 2f
+C1 n2 n1 1f
+C2 tap0 vss 0.5f
+.ends
+.subckt capture_bank tap0 tap1 clk0 clkb0 vdd vss
+C0 tap0 vss 1.5e-15
+C1 tap1 vss 3f
+C2 clk0 clkb0 7f
++
+C3 clk0 vss 6f
+.ends
+"""
+
+
+def test_spice_values():
+    assert runs.spice_value("2f") == pytest.approx(2e-15)
+    assert runs.spice_value("1.5e-15") == pytest.approx(1.5e-15)
+    assert runs.spice_value("3p") == pytest.approx(3e-12)
+    assert runs.spice_value("2meg") == pytest.approx(2e6)
+    with pytest.raises(model.ModelError):
+        runs.spice_value("f2")
+
+
+def test_wire_loads_of_extracted_blocks(monkeypatch):
+    monkeypatch.setattr(runs, "TAPS", (27, 28))
+    tapped, untapped, clk, clkb = runs.wire_loads(EXTRACTED)
+    # tap0: 0.5 + 1.5 fF, tap1: 3 fF; n1: 2 + 1 fF, n2: 1 fF; coupling counts on both nets
+    assert tapped == pytest.approx(2.5e-15)
+    assert untapped == pytest.approx(2e-15)
+    assert clk == pytest.approx(13e-15)
+    assert clkb == pytest.approx(7e-15)
+
+
+def test_wire_loads_of_schematics_are_zero(monkeypatch):
+    monkeypatch.setattr(runs, "TAPS", (27, 28))
+    assert runs.wire_loads(".subckt delay_line in tap0\nxs1 in tap0 vdd vss line_stage\n.ends\n") == (0, 0, 0, 0)
+
+
+def test_leaf_cells_only_what_the_netlist_lacks():
+    text = runs.leaf_cells(".subckt line_stage a y vdd vss\n.ends\n")
+    assert ".subckt line_stage" not in text
+    assert ".subckt line_gate" in text and ".subckt capture_latch_inv" in text and ".subckt kr_inv4" in text

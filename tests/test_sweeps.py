@@ -201,3 +201,21 @@ def test_sweep_csv_rejected():
         sweeps.read_sweep_csv(CASES / "line_taps_sweep_garbled.csv", sweeps.LINE_COLUMNS)
     with pytest.raises(sweeps.TableError, match="header"):
         sweeps.read_sweep_csv(CASES / "line_sweep.csv", sweeps.LINE_COLUMNS)
+
+
+# extracted event generator
+
+def test_extracted_eventgen_needs_both_parts(tmp_path):
+    (tmp_path / "eg_core.spice").write_text(".subckt eg_core a\n.ends\n")
+    with pytest.raises(sweeps.RunError, match="eg_control"):
+        sweeps.extracted_eventgen(tmp_path / "deck", tmp_path)
+
+
+def test_extracted_eventgen_wraps_the_extraction(tmp_path):
+    for cell in ("eg_core", "eg_control"):
+        (tmp_path / f"{cell}.spice").write_text(f".subckt {cell} a\n.ends\n")
+    text = sweeps.extracted_eventgen(tmp_path / "deck", tmp_path).read_text()
+    assert f".include {tmp_path / 'eg_core.spice'}" in text
+    assert f".include {tmp_path / 'eg_control.spice'}" in text
+    assert ".include eg_core.sp" not in text
+    assert ".subckt eventgen" in text

@@ -196,3 +196,107 @@ The first whole circuit was read netlist by netlist and measured at block level 
      - moderate
      - ``make`` prints the targets. ``make demo`` prints progress and ends with a table of rail and code, and exits 0 when the circuit converts.
      - Running the README's two commands on a clean clone.
+
+Review of the built circuit
+---------------------------
+
+A clean clone of 0d8ed15 ran ``bash .ci/run`` green in 55 minutes with 17 of 19 rows met. The event generator's waveforms were read at tt, 0.6 V, and the charge of one start cycle at 1.2 V was split by block. Its findings are below, with the repairs that followed. Figures name the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 25 8 25 17
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Line charge spent after capture
+     - tt, 1.2 V: capture near stage 46 of 130, while the edge ran the whole line and back. The line drew 1.56 pC a start cycle, about two thirds of it after capture.
+     - serious (energy row)
+     - A NAND at stage 63 (``line_gate``) that the stop tree parks from capture complete until done falls, never from hold (see B1). The done logic watches stage 62. The line drew 0.78 pC at tt with the other blocks schematic.
+     - convert at every corner (``energy_1v2``, each block's charge); func at every corner.
+   * - D2
+     - Stop tree oversized
+     - 29 four-times inverters drew 0.88 pC for 64 clock pins, and each leaf's pair spanned the whole bank.
+     - serious (energy row)
+     - Eight leaves of eight neighbouring latches, two-times drivers, clk behind an inverter and clkb behind a pass gate. 0.55 pC at tt with the bank schematic, leaf skew at most 0.06 and clk-clkb gap at most 0.23 stage at every corner and rail, no bubble.
+     - convert prints the skew, the gap and the bubbles at every rail; ``leaf_skew`` and ``clock_gap`` at fs_hot and ff_hot, 1.32 V; the stop tree's own rows in ``signoff/stop_tree.toml``.
+   * - D3
+     - CI over its time
+     - 55 minutes on a clean clone. func runs twice at tt, 0.8 V, and the model took about 8100 s of CPU.
+     - moderate
+     - The drawn blocks sign off in the background beside the transfer table and keeprail. func's second run at tt, 0.8 V comes from how signoff schedules ``function_tt`` and ``function_corners``, and was not removed.
+     - The clean-clone ``bash .ci/run`` recorded in the design notes.
+   * - D4
+     - Mismatch decode from the schematic table
+     - Count 62 at tt, 0.6 V in the table against 78 in the extracted samples, so the decoded rails sat about 90 mV low. Sigma was not affected.
+     - moderate
+     - ``make table`` extracts the event generator's core and control with ``signoff extract`` and builds the transfer table on them, as the mismatch bench runs them.
+     - ``mismatch`` at tt; ``tests/test_sweeps.py``.
+   * - D5
+     - Corner names that hide their rail
+     - ``signoff/eventgen.toml`` named corners ff_hot and fs_hot at 0.6 V, while the specification's ff_hot is at 1.32 V.
+     - minor
+     - Its corners are now tt_0v6, ss_cold_0v6, ff_hot_0v6, sf_cold_0v6 and fs_hot_0v6, and the crossings name each configuration's own corner.
+     - ``signoff run signoff/eventgen.toml``.
+   * - D6
+     - The model does not read like its equations
+     - ``model/keeprail_model.py`` held 1008 lines, two thirds of them building and running decks.
+     - moderate
+     - The count, decode, trim, error and jitter stay in ``model/keeprail_model.py`` (383 lines). The decks and their runs are in ``model/block_runs.py``.
+     - ``tests/test_model.py``; the model bench.
+   * - D7
+     - Read trip at low rail
+     - The read ends at 0.25 vdd at tt and 0.12 vdd at ss_cold, 0.6 V, against the aim of 0.4 to 0.5 vdd.
+     - moderate
+     - Not tried again, because the energy work left the detector as it was. It stays in ``signoff/pending`` with its three recorded attempts.
+     - ``signoff run signoff/eventgen.toml`` prints ``trip_min_vdd``.
+
+Plan review of the release
+--------------------------
+
+One reviewer read the plan of the release against the specification and the built netlists, by hand estimate only. B3 and B4 concern the brown-out mode, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 25 8 25 17
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Halting the line from the stop tree's hold corrupts low-rail captures
+     - At 0.6 V the edge is at stages 73 to 113, past any gate when hold rises, so a gate that parks the next stage early sends a reset wave over open latches: a double bubble and codes 2 to 3 low.
+     - serious
+     - The gate follows even stage 62 and is closed by ``run``, which falls only once the last leaf's clock is high while stop is high, and rises when done falls. The done logic watches stage 62's output.
+     - func at every corner, sf_cold at 0.6 V included (code 58, the edge at stage 110); convert at every corner; ``halt_after_capture`` in ``signoff/stop_tree.toml``; ``line_halt`` in ``signoff/delay_line.toml``.
+   * - B2
+     - The stop tree's target is out of reach, and shrinking it opens bubbles
+     - Wires and 128 clock pins take about 0.49 pC at 1.2 V. Round-robin latches make every leaf pair span the bank, and a one-times leaf at fs opens a 2-stage clk-clkb gap.
+     - serious
+     - Contiguous groups, two-times drivers, and clkb behind a pass gate so that the gap stays below 0.3 stage.
+     - ``leaf_skew`` and ``clock_gap`` in ``signoff/keeprail.toml`` (fs_hot and ff_hot, 1.32 V) and in ``signoff/stop_tree.toml`` (every corner).
+   * - B3
+     - Brown-out mode fails at the rails it exists for
+     - ss, -40 C, 0.6 V at 50 MHz: a stale code, a handshake broken by a fixed period, and a release rule that contradicts itself.
+     - serious
+     - Not built yet.
+     - *not yet covered*: the brown-out mode, listed in ``signoff/pending``.
+   * - B4
+     - The co-simulated stepped sweep alone exceeds CI
+     - About 23 conversions at about 200 s of CPU each.
+     - serious
+     - Not built yet.
+     - *not yet covered*: the brown-out mode, listed in ``signoff/pending``.
+   * - B5
+     - Drawing the line breaks the model's agreement
+     - The model timed a schematic stage with 1 fF of tap wire; 0.2 to 0.3 fF a stage unmodelled moves the circuit's code by more than 2 codes at 0.8 V.
+     - serious
+     - The model's decks take the leaf cells from the schematics and add the wire that the extraction of the drawn line and bank puts on a tapped node, an untapped node and leaf 0's clock pair.
+     - ``agree`` at every corner; ``tests/test_model.py``.

@@ -23,10 +23,14 @@ test: setup
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
-# draw the event generator's core and control into build/gds
+# draw every analog block into build/gds
 layout:
 	$(PYTHON) layout/eventgen.py
 	$(PYTHON) layout/eg_control.py
+	$(PYTHON) layout/start_tree.py
+	$(PYTHON) layout/delay_line.py
+	$(PYTHON) layout/stop_tree.py
+	$(PYTHON) layout/capture_bank.py
 
 # write the tap-plan netlists from ip/gen_taps.py
 generate:
@@ -51,11 +55,13 @@ plots: layout
 	-signoff sim signoff/keeprail.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 3 --out build/datasheet
 	$(PYTHON) doc/plots.py build/datasheet
 
-# build the transfer table for the sign-off corners in build/model
-table:
+# build the transfer table for the sign-off corners in build/model, on the extracted event generator
+table: layout
+	signoff extract signoff/keeprail.toml eg_core eg_control
 	$(PYTHON) model/sweeps.py --jobs $(JOBS) table
 
-build/model/transfer.csv:
+build/model/transfer.csv: layout
+	signoff extract signoff/keeprail.toml eg_core eg_control
 	$(PYTHON) model/sweeps.py --jobs $(JOBS) table
 
 # copy the built table over the committed one

@@ -121,13 +121,18 @@ def delay_line(taps, stages=STAGES):
         else:
             out.append(f"xs{k} {prev} {y} vdd vss line_stage\n")
         prev = y
-    # Every site of the drawn array that holds no stage holds a dummy: the
-    # stages before the first tap fill the rows under the top one, the tail
-    # takes one more column, and a column of dummies closes each end.
-    if max(b - a for a, b in zip(taps, taps[1:])) > LINE_ROWS or stages - taps[-1] > LINE_ROWS:
+    # Every site of the drawn array that holds no stage holds a dummy. Each
+    # tap heads a column, with the untapped stages after it below it. The
+    # stages before the first tap fill the rows under the first taps, so
+    # those taps must follow each other directly. A column of dummies
+    # closes each end.
+    gaps = [b - a for a, b in zip(taps, taps[1:])] + [stages + 1 - taps[-1]]
+    lead = -(-(taps[0] - 1) // (LINE_ROWS - 1))
+    if max(gaps) > LINE_ROWS:
         raise SystemExit(f"taps more than {LINE_ROWS} stages apart do not fit the drawn line's columns")
-    lead = -(-(taps[0] - 1) // (LINE_ROWS - 1)) - 1
-    columns = lead + len(taps) + (stages > taps[-1]) + 2
+    if any(gap != 1 for gap in gaps[:lead]):
+        raise SystemExit(f"the {taps[0] - 1} stages before the first tap need {lead} columns of adjacent taps")
+    columns = len(taps) + 2
     out.append("* dummies, input held at vss and output loaded by its own MIM\n")
     for i in range(LINE_ROWS * columns - stages):
         out.append(f"xd{i} vss dummy{i} vdd vss line_stage\n")
@@ -208,6 +213,9 @@ def top(taps):
         + f"* the stop tree from stages {HALT_STAGE} and {HALT_STAGE + 1}, about 100 um each.\n"
         + "cwgo go vss 12f\ncwln line_in vss 12f\ncwrdy ready vss 10f\n"
         + "cwrun run vss 15f\ncwlast last vss 15f\n"
+        + "* stop runs about 100 um from the event generator to the stop tree's\n"
+        + "* root, and done about 50 um from the stop tree to the macro's edge.\n"
+        + "cwstop stop vss 20f\ncwdone done vss 10f\n"
         + "* about 5 um from each tap to its latch\n"
         + "".join(f"cwt{i} tap{i} vss 1f\n" for i in range(k))
         + ".ends keeprail\n"

@@ -55,13 +55,13 @@ plots: layout
 	-signoff sim signoff/keeprail.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 3 --out build/datasheet
 	$(PYTHON) doc/plots.py build/datasheet
 
-# build the transfer table for the sign-off corners in build/model, on the extracted event generator
+# build the transfer table for the sign-off corners in build/model, on the extracted blocks
 table: layout
-	signoff extract signoff/keeprail.toml eg_core eg_control
+	signoff extract signoff/keeprail.toml eg_core eg_control delay_line capture_bank
 	$(PYTHON) model/sweeps.py --jobs $(JOBS) table
 
 build/model/transfer.csv: layout
-	signoff extract signoff/keeprail.toml eg_core eg_control
+	signoff extract signoff/keeprail.toml eg_core eg_control delay_line capture_bank
 	$(PYTHON) model/sweeps.py --jobs $(JOBS) table
 
 # copy the built table over the committed one

@@ -41,6 +41,8 @@ rgo go_src 0 1meg
 rfin fin 0 1meg
 
 * line segment, every stage loaded like a tapped one
+* Each tap carries 2.8 fF of wire in the drawn line, 1.4 fF in the drawn
+* bank and 1 fF between them, as the transfer table's line deck reads them.
 vln ln_src 0 pwl(0 0 50n 0 50.5n {vdd})
 xbln n0 ln_src vdd 0 sg13g2_buf_1
 xs1 n0 n1 vdd 0 line_stage
@@ -75,22 +77,22 @@ xl13 n13 0 vdd q13 vdd 0 capture_latch_inv
 xl14 n14 0 vdd q14 vdd 0 capture_latch
 xl15 n15 0 vdd q15 vdd 0 capture_latch_inv
 xl16 n16 0 vdd q16 vdd 0 capture_latch
-c1 n1 0 1f
-c2 n2 0 1f
-c3 n3 0 1f
-c4 n4 0 1f
-c5 n5 0 1f
-c6 n6 0 1f
-c7 n7 0 1f
-c8 n8 0 1f
-c9 n9 0 1f
-c10 n10 0 1f
-c11 n11 0 1f
-c12 n12 0 1f
-c13 n13 0 1f
-c14 n14 0 1f
-c15 n15 0 1f
-c16 n16 0 1f
+c1 n1 0 5.2f
+c2 n2 0 5.2f
+c3 n3 0 5.2f
+c4 n4 0 5.2f
+c5 n5 0 5.2f
+c6 n6 0 5.2f
+c7 n7 0 5.2f
+c8 n8 0 5.2f
+c9 n9 0 5.2f
+c10 n10 0 5.2f
+c11 n11 0 5.2f
+c12 n12 0 5.2f
+c13 n13 0 5.2f
+c14 n14 0 5.2f
+c15 n15 0 5.2f
+c16 n16 0 5.2f
 
 * second conversion and ten stages of the line
 .meas tran t_eg trig v(go) val={vdd/2} rise=2 targ v(stop) val={vdd/2} rise=2

@@ -89,20 +89,20 @@ xl9 s9 0 vdd l9 vdd 0 capture_latch_inv
 xl10 s10 0 vdd l10 vdd 0 capture_latch
 xl11 s11 0 vdd l11 vdd 0 capture_latch_inv
 xl12 s12 0 vdd l12 vdd 0 capture_latch
-* Each tapped stage carries 4.6 fF of wire in the drawn line and 1.4 fF in
+* Each tapped stage carries 2.8 fF of wire in the drawn line and 1.4 fF in
 * the drawn bank (their extractions), and 1 fF between the two.
-cw1 s1 0 7f
-cw2 s2 0 7f
-cw3 s3 0 7f
-cw4 s4 0 7f
-cw5 s5 0 7f
-cw6 s6 0 7f
-cw7 s7 0 7f
-cw8 s8 0 7f
-cw9 s9 0 7f
-cw10 s10 0 7f
-cw11 s11 0 7f
-cw12 s12 0 7f
+cw1 s1 0 5.2f
+cw2 s2 0 5.2f
+cw3 s3 0 5.2f
+cw4 s4 0 5.2f
+cw5 s5 0 5.2f
+cw6 s6 0 5.2f
+cw7 s7 0 5.2f
+cw8 s8 0 5.2f
+cw9 s9 0 5.2f
+cw10 s10 0 5.2f
+cw11 s11 0 5.2f
+cw12 s12 0 5.2f
 
 .save v(vdd) v(stop) v(run) v(s5) v(s11)
 + v(clk0) v(clkb0) v(clk1) v(clkb1) v(clk2) v(clkb2) v(clk3) v(clkb3)

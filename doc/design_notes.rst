@@ -392,6 +392,45 @@ The start tree's dummy load on line_in was also too small. go drives the control
 
 Attempt 5 gives 5.70 pJ at tt and 5.66 to 5.80 pJ at the other corners, with codes 47, 35, 29 and 19 at tt (49, 35, 29 and 19 before, since the stop tree is now faster). func at sf_cold read code 58 at 0.6 V, with the edge at stage 110, past the gate, and 0 errors at 0.6, 0.8 and 1.32 V (``signoff sim signoff/keeprail.toml func --corner sf_cold``). The bitline capacitance was not changed.
 
+Drawing the other blocks
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The start tree, the line, the stop tree and the capture bank are drawn by ``layout/start_tree.py``, ``layout/delay_line.py``, ``layout/stop_tree.py`` and ``layout/capture_bank.py``, each placing the kit's PCells one at a time and wiring them by hand. Each has a configuration of kind analog with DRC, LVS, capacitance extraction and rows on the block alone (``signoff run signoff/BLOCK.toml``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Matching drawn
+     - Rows on the block alone, extracted
+   * - Start tree
+     - 15.7 x 13.7 um, 26 MOS
+     - go's and line_in's branches mirrored about the centre line, equal wires to both pins, three dummies on line_in beyond its output stage
+     - launch skew 1.5 ps at ff_hot (at most 7 ps) and at most 2.2 % of a line stage at every corner (at most 10 %)
+   * - Delay line
+     - 279.5 x 16.8 um, 130 stages and 68 dummies
+     - three rows at the bank's 4.2 um tap pitch, every tapped stage in the top row under its pin and its untapped followers below it, equal 5.75 um tap links, a dummy at every free site and both row ends, every MIM unrotated on its own Metal5 plate
+     - tap arrivals within 0.04 stage of their runs' straight lines (at most 0.15), no tap past the halt gate moves with run low
+   * - Stop tree
+     - 271.8 x 16.3 um
+     - leaves centred over their groups of the bank, each branch halfway between its leaves (16.8 um to each), an H-tree of 100.8 um from the root to each branch
+     - leaf skew at most 0.06 stage, clock gap at most 0.25 stage, run falls 2.2 to 5.5 stages after the last leaf closes
+   * - Capture bank
+     - 271.8 x 5.85 um, 768 MOS
+     - latches in tap order at 4.2 um, true and inverting latch from one core, each leaf's clk and clkb of equal length (36.3 um) on separate layers beside its group
+     - two tap patterns captured and held with 0 errors
+
+The first cuts of the drawn blocks met these failures:
+
+- The line's first floor plan was a serpentine with tap wires padded to equal length. Its tap nets carried 7.5 to 15.7 fF, unequal by 4 fF through coupling in the channel. The line became an array with each tapped stage under its own pin.
+- Simulated extracted inside the whole circuit, that array slowed every stage by about half: 2.7 to 3.2 fF of wire on each untapped output and 4.7 fF on each tapped one, against a schematic stage load of about 8.6 fF. At tt the codes fell from 47, 35, 29 and 19 to 32, 18, 14 and 8, and the energy at 1.2 V rose to 6.08 pJ (``signoff sim`` of convert with the line and the bank extracted). The MIM shrank from 2 to 1.5 um, each MIM got its own Metal5 plate, the tap links were cut from 16.9 to 5.75 um and the kit's via stacks gave way to single vias. The tapped outputs then carried 2.8 fF and the untapped ones 2.7 fF.
+- The bank's clk and clkb first ran side by side and coupled 7.1 fF. They switch in opposite directions, so each leaf's pair drew about twice that. They now run on Metal3 and Metal4 about 0.9 um apart, with 1.2 fF between them, and the bank's 16 clock nets draw about 0.19 pC a conversion at 1.2 V instead of 0.40 pC.
+- The stop tree's bench first read a clock gap of 0.70 stage at sf_cold, from that coupling, and 0.38 stage when its line segment carried the schematic's 1 fF of tap wire. With the drawn bank's clock wiring and 5.2 fF of tap wire (2.8 fF in the line, 1.4 fF in the bank and 1 fF between them) it reads 0.25 stage. The capture-complete NAND sits over leaf 7, because routing clk7 to the root made that leaf late. capt was first routed beside stop and picked up 16 fF of coupling, which delayed run by 5 stages at tt. It now runs on the top track.
+- The start tree's bench first loaded go with three small gates, while the control drives go into a C-element, a NAND2 and a NAND3 of twice the base drive (about 8.9 um of gate). With that load the extracted skew was 13.7 ps at ff_hot. Two four-times dummy inverters on line_in brought it to 1.5 ps.
+- ngspice 45 reads a node past the 99th of an instance line as a parameter when a parameter of that name exists. The bank's bench first named its rail vdd, which signoff also defines as a parameter, so the bank's supply pin was left open and 90 therm bits read wrong at tt. The bench names the rail vdd_cap, as the whole circuit does.
+- DRC found Metal1 minimum area in the bank's shared strips (448 errors), Metal2 spacing and off-grid columns in the stop tree, and Metal3 and Metal4 minimum area and notches at via landings in the line and the bank. Each was fixed in the script.
+
 Crossings
 ~~~~~~~~~
 

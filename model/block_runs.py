@@ -39,9 +39,7 @@ IP = ROOT / "ip"
 LEAF_SOURCES = (IP / "delay_line.sp", IP / "capture_bank.sp", IP / "gates.sp")
 LEAF_CELLS = ("line_stage", "line_gate", "capture_latch", "capture_latch_inv", "kr_inv", "kr_inv4", "kr_nand2",
               "kr_nor2")
-# the top level's estimate of each tap's wire between line and bank
-TAP_WIRE = 1e-15
-UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
+TAP_WIRE = sweeps.TAP_WIRE
 
 LINE_STEPS = 4
 LINE_STAGES = 12
@@ -81,75 +79,12 @@ class Setting:
     wires: tuple = ()
 
 
-def subckts(text):
-    """Every subcircuit of a netlist: name to its lines, continuations joined."""
-    found, name = {}, None
-    joined = []
-    for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    for line in joined:
-        words = line.split()
-        if not words:
-            continue
-        key = words[0].lower()
-        if key == ".subckt" and len(words) > 1:
-            name = words[1]
-            found[name] = [line]
-        elif name is not None:
-            found[name].append(line)
-            if key == ".ends":
-                name = None
-    return found
-
-
-def spice_value(word):
-    """A SPICE number with an optional scale letter (1.5f, 2e-15)."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)", word)
-    if not match:
-        raise ModelError(f"cannot read the value {word!r}")
-    scale = match.group(2).lower()
-    if scale.startswith("meg"):
-        return float(match.group(1)) * 1e6
-    return float(match.group(1)) * (UNITS.get(scale[:1], 1.0) if scale else 1.0)
-
-
-def net_caps(lines):
-    """Capacitance on each net of a subcircuit, a coupling capacitor counted on both its nets."""
-    caps = {}
-    for line in lines:
-        words = line.split()
-        if not words or words[0][0].lower() != "c" or len(words) < 4:
-            continue
-        value = spice_value(words[3])
-        for net in words[1:3]:
-            caps[net] = caps.get(net, 0.0) + value
-    return caps
-
-
-def wire_loads(netlist_text):
-    """Mean extracted wire on a tapped and an untapped line node, and on leaf 0's clock pair, in farads.
-
-    A schematic block carries no wire inside it and gives 0, as the deck's
-    own estimates stand for it then.
-    """
-    cells = subckts(netlist_text)
-    line = net_caps(cells.get("delay_line", []))
-    bank = net_caps(cells.get("capture_bank", []))
-    taps = [line.get(f"tap{i}", 0.0) + bank.get(f"tap{i}", 0.0) for i in range(len(TAPS))]
-    untapped = [value for net, value in line.items() if re.fullmatch(r"n\d+", net)]
-    return (float(np.mean(taps)), float(np.mean(untapped)) if untapped else 0.0,
-            bank.get("clk0", 0.0), bank.get("clkb0", 0.0))
-
-
 def leaf_cells(netlist_text):
     """The schematics' leaf subcircuits that the netlist lacks, for the model's short lines."""
-    defined = set(subckts(netlist_text))
+    defined = set(sweeps.subckts(netlist_text))
     sources = {}
     for path in LEAF_SOURCES:
-        sources.update(subckts(path.read_text()))
+        sources.update(sweeps.subckts(path.read_text()))
     missing = [cell for cell in LEAF_CELLS if cell not in defined]
     absent = [cell for cell in missing if cell not in sources]
     if absent:
@@ -187,7 +122,7 @@ def setting_from_env(env=os.environ):
     setting.folder.mkdir(parents=True, exist_ok=True)
     cells = setting.folder / "leaf_cells.sp"
     cells.write_text("* leaf cells taken from the schematics for the model's short lines\n" + leaf_cells(text))
-    wires = wire_loads(text)
+    wires = sweeps.wire_loads(text)
     print("model: extracted wire on a tapped node {:.3g} fF, an untapped node {:.3g} fF, "
           "leaf 0 clk {:.3g} fF and clkb {:.3g} fF".format(*(w * 1e15 for w in wires)), flush=True)
     return dataclasses.replace(setting, cells=cells, wires=wires)

@@ -382,17 +382,17 @@ C3 clk0 vss 6f
 
 
 def test_spice_values():
-    assert runs.spice_value("2f") == pytest.approx(2e-15)
-    assert runs.spice_value("1.5e-15") == pytest.approx(1.5e-15)
-    assert runs.spice_value("3p") == pytest.approx(3e-12)
-    assert runs.spice_value("2meg") == pytest.approx(2e6)
-    with pytest.raises(model.ModelError):
-        runs.spice_value("f2")
+    assert sweeps.spice_value("2f") == pytest.approx(2e-15)
+    assert sweeps.spice_value("1.5e-15") == pytest.approx(1.5e-15)
+    assert sweeps.spice_value("3p") == pytest.approx(3e-12)
+    assert sweeps.spice_value("2meg") == pytest.approx(2e6)
+    with pytest.raises(sweeps.RunError):
+        sweeps.spice_value("f2")
 
 
 def test_wire_loads_of_extracted_blocks(monkeypatch):
-    monkeypatch.setattr(runs, "TAPS", (27, 28))
-    tapped, untapped, clk, clkb = runs.wire_loads(EXTRACTED)
+    monkeypatch.setattr(sweeps, "TAPS", (27, 28))
+    tapped, untapped, clk, clkb = sweeps.wire_loads(EXTRACTED)
     # tap0: 0.5 + 1.5 fF, tap1: 3 fF; n1: 2 + 1 fF, n2: 1 fF; coupling counts on both nets
     assert tapped == pytest.approx(2.5e-15)
     assert untapped == pytest.approx(2e-15)
@@ -401,8 +401,8 @@ def test_wire_loads_of_extracted_blocks(monkeypatch):
 
 
 def test_wire_loads_of_schematics_are_zero(monkeypatch):
-    monkeypatch.setattr(runs, "TAPS", (27, 28))
-    assert runs.wire_loads(".subckt delay_line in tap0\nxs1 in tap0 vdd vss line_stage\n.ends\n") == (0, 0, 0, 0)
+    monkeypatch.setattr(sweeps, "TAPS", (27, 28))
+    assert sweeps.wire_loads(".subckt delay_line in tap0\nxs1 in tap0 vdd vss line_stage\n.ends\n") == (0, 0, 0, 0)
 
 
 def test_leaf_cells_only_what_the_netlist_lacks():

@@ -12,24 +12,23 @@ keeprail is a reference-free supply monitor for IHP SG13G2. It turns the rail of
  start -->| start tree |------------>| event generator         |------->| stop tree |--> done
           |            |<------------| (core and control)      |        |           |
           +------------+    ready    +-------------------------+        +-----------+
-                |                                |                        ^       |
-                | line_in                        +--> rbit           tail |       | clk, clkb
-                v                                                         |       | (12 pairs)
-          +---------------------------------------------------------+     |       v
-          | delay line: 130 stages                                  |-----+  +--------------+
-          +---------------------------------------------------------+        | capture bank |--> therm[63:0]
-              |tap0   |tap1   ...   |tap34     |tap35   ...   |tap63         | (64 latches) |
-              +-------+-------------+----------+--------------+------------->|              |
-                                   tap[63:0]                                 +--------------+
+                |                                |                   ^  |       |
+                | line_in                        +--> rbit      last |  | run   | clk, clkb
+                v                                                    |  v       | (8 pairs)
+          +---------------------------------------------------------+     +--------------+
+          | delay line: 130 stages, halt gate after stage 62        |     | capture bank |--> therm[63:0]
+          +---------------------------------------------------------+     | (64 latches) |
+              |tap0   |tap1   ...   |tap34     |tap35   ...   |tap63      |              |
+              +-------+-------------+----------+--------------+---------->|              |
+                                   tap[63:0]                              +--------------+
 ```
-
-The start tree launches go and line_in together, once the event generator has signalled ready after reset. The event generator writes the cell, restores the bitlines and reads the cell back, and its stop marks the end of the read. The delay line has 130 stages and 64 taps. The taps sit at every stage from 27 to 61 (tap0 to tap34) and then each about 2.5 % further along the line than the one before, up to tap63 at stage 128. The stop tree turns stop into 12 clock pairs that close the capture bank's latches, and raises done. rst_n goes to the start tree, the event generator and the stop tree.
+The start tree launches go and line_in together, once the event generator has signalled ready after reset. The event generator writes the cell, restores the bitlines and reads the cell back, and its stop marks the end of the read. The delay line has 130 stages and 64 taps. The taps sit at every stage from 27 to 61 (tap0 to tap34) and then each about 2.5 % further along the line than the one before, up to tap63 at stage 128. The stop tree turns stop into 8 clock pairs, each closing a group of 8 neighbouring latches, and raises done. Once the bank has closed it also lowers run, which parks the line's stage 63, so at 0.9 V and above the edge stops there instead of running the whole line. done waits for stage 62 (last) to rise and fall again. rst_n goes to the start tree, the event generator and the stop tree.
 
 The code is the number of therm bits set, and it falls as the rail rises.
 
 ## Files
 
-The transistor blocks are hand-written ngspice netlists. The tap plan (stages, tap positions and latch polarity) lives in `ip/gen_taps.py`, which writes the files marked as generated below. The event generator is also drawn: its analog core by `layout/eventgen.py` and its control by `layout/eg_control.py`. The thermometer-to-binary encoder is synthesisable SystemVerilog, placed and routed by the kit's OpenROAD flow, and the Python model turns block simulations into the code, its error after trim and its jitter.
+The transistor blocks are hand-written ngspice netlists. The tap plan (stages, tap positions and latch polarity) lives in `ip/gen_taps.py`, which writes the files marked as generated below. Every analog block is also drawn, each by a short KLayout script in `layout/` that places the kit's PCells one at a time, and each is signed off as a block (DRC, LVS, capacitance extraction and a row on the block alone) by its own configuration in `signoff/`. The thermometer-to-binary encoder is synthesisable SystemVerilog, placed and routed by the kit's OpenROAD flow, and the Python model turns block simulations into the code, its error after trim and its jitter.
 
 | File | Contains |
 |---|---|
@@ -44,6 +43,8 @@ The transistor blocks are hand-written ngspice netlists. The tap plan (stages, t
 | `ip/gates.sp` | Gates shared by the blocks |
 | `layout/eventgen.py` | Layout of the event generator's analog core, written to `build/gds/eg_core.gds` (`--png` also writes `doc/eg_core_layout.png`) |
 | `layout/eg_control.py` | Layout of the event generator's control, written to `build/gds/eg_control.gds` (`--png` also writes `doc/eg_control_layout.png`) |
+| `layout/start_tree.py`, `layout/delay_line.py`, `layout/stop_tree.py`, `layout/capture_bank.py` | Layouts of the other four blocks, written to `build/gds/BLOCK.gds` (`--png` also writes `doc/BLOCK_layout.png`) |
+| `signoff/eventgen.toml`, `signoff/start_tree.toml`, `signoff/delay_line.toml`, `signoff/stop_tree.toml`, `signoff/capture_bank.toml` | Block sign-off configurations, each with its bench in `bench/BLOCK.sp` (the event generator's is `bench/eventgen.sp`) |
 | `bench/*.sp` | Testbenches, with the instance and probes in `bench/keeprail_dut.inc` (generated) |
 | `bench/post.py`, `bench/measure.py` | Figures that the testbenches print |
 | `bench/idle.py` | Idle bench: runs `bench/idle.sp` and the encoder's leakage deck `bench/idle_encoder.sp` |
@@ -54,6 +55,7 @@ The transistor blocks are hand-written ngspice netlists. The tap plan (stages, t
 | `flow/lowrail.py` | ngspice runs of the encoder's worst paths below the Liberty range |
 | `flow/netlist.sh` | Encoder gate netlist as kit standard cells, for the encoder's leakage deck |
 | `model/keeprail_model.py`, `model/decode.csv` | Model of the code from block simulations, and its typical decode (generated by `make decode`) |
+| `model/block_runs.py` | The model's block simulations: decks of the event generator, a line segment with the stop tree, and the noise |
 | `model/agree.py` | Model against the whole circuit at 0.8 V |
 | `model/sweeps.py`, `model/transfer.csv` | Sweeps and the transfer table (generated by `make table`) |
 | `bench/crossings.py` | Crossings run behind `make crossings` |
@@ -89,7 +91,7 @@ The subcircuit's pins are, in this order:
 2. Raise start at least 150 ns after rst_n has risen, and only while done is low. The event generator raises its internal ready 99 ns after rst_n at ss_cold, 0.6 V, and the start tree holds an earlier start until then.
 3. done rises when therm has been captured. Take the code, which is the number of therm bits set.
 4. Keep start high until the code has been taken, then lower it.
-5. done falls only after start has fallen, the event generator has returned to idle and the start edge has left the line's tail, so the next conversion always starts on an empty line.
+5. done falls only after start has fallen, the event generator has returned to idle and the start edge has left the line up to its halt gate, so the next conversion always starts on an empty line.
 
 To recover a stalled conversion, hold rst_n low for at least 600 ns. start may stay high meanwhile, because the start tree holds go and line_in low while rst_n is low.
 

@@ -19,22 +19,22 @@ Block diagram
   start -->| start tree |------------>| event generator         |------->| stop tree |--> done --+
            |            |<------------| (core and control)      |        |           |           |
            +------------+    ready    +-------------------------+        +-----------+           |
-                 |                                |                        ^       |             |
-                 | line_in                        +--> rbit           tail |       | clk, clkb   |
-                 v                                                         |       v             |
-           +---------------------------------------------------------+     |  +--------------+   |
-           | delay line: 130 stages                                  |-----+  | capture bank |   |
-           +---------------------------------------------------------+        | (64 latches) |   |
-               |tap0   |tap1   ...   |tap34     |tap35   ...   |tap63         |              |   |
-               +-------+-------------+----------+--------------+------------->|              |   |
-                                                                              +--------------+   |
-                                                                                     | therm[63:0]
-                                                                                     v           |
-                                                         clk, rst_n, trim[5:0] -->+---------+<---+
-                                                                                  | encoder |--> code[6:0], valid
-                                                                                  +---------+
+                 |                                |                   ^  |       |               |
+                 | line_in                        +--> rbit      last |  | run   | clk, clkb     |
+                 v                                                    |  v       v (8 pairs)     |
+           +---------------------------------------------------------+     +--------------+     |
+           | delay line: 130 stages, halt gate after stage 62        |     | capture bank |     |
+           +---------------------------------------------------------+     | (64 latches) |     |
+               |tap0   |tap1   ...   |tap34     |tap35   ...   |tap63      |              |     |
+               +-------+-------------+----------+--------------+---------->|              |     |
+                                                                           +--------------+     |
+                                                                                  | therm[63:0] |
+                                                                                  v             |
+                                                      clk, rst_n, trim[5:0] -->+---------+<-----+
+                                                                               | encoder |--> code[6:0], valid
+                                                                               +---------+
 
-The start tree launches go and line_in together once the event generator has signalled ready after reset. The event generator writes the cell, restores both bitlines and reads the cell back, and its stop marks the end of the read. The line has 130 stages and 64 taps: every stage from 27 to 61 (tap0 to tap34), then each tap about 2.5 % further along the line than the one before, up to tap63 at stage 128. The stop tree turns stop into 12 clock pairs that close the latches, and raises done. The encoder (``rtl/keeprail_encoder.sv``) synchronises done, registers therm, removes single bubbles, counts the bits set and adds the trim.
+The start tree launches go and line_in together once the event generator has signalled ready after reset. The event generator writes the cell, restores both bitlines and reads the cell back, and its stop marks the end of the read. The line has 130 stages and 64 taps: every stage from 27 to 61 (tap0 to tap34), then each tap about 2.5 % further along the line than the one before, up to tap63 at stage 128. The stop tree turns stop into 8 clock pairs, each closing a group of 8 neighbouring latches, and raises done. Once the bank has closed, it lowers run, which parks the line's stage 63, so at 0.9 V and above the edge stops at stage 62 instead of running the whole line. The encoder (``rtl/keeprail_encoder.sv``) synchronises done, registers therm, removes single bubbles, counts the bits set and adds the trim.
 
 Pins
 ----

@@ -19,14 +19,17 @@ xcbl bl vss cap_cmim w=20u l=20u
 xcblb blb vss cap_cmim w=20u l=20u
 
 * precharge
-xpre0 bl pre_n vdd vdd sg13_lv_pmos w=16.0u l=0.13u as=5.440p ad=5.440p ps=32.68u pd=32.68u
-xpre1 blb pre_n vdd vdd sg13_lv_pmos w=16.0u l=0.13u as=5.440p ad=5.440p ps=32.68u pd=32.68u
+* 8 um each: the bitlines are restored well inside the read's share at
+* every corner, and the drive that a wider device adds costs charge on
+* pre_n and wen at every conversion.
+xpre0 bl pre_n vdd vdd sg13_lv_pmos w=8.0u l=0.13u as=2.720p ad=2.720p ps=16.68u pd=16.68u
+xpre1 blb pre_n vdd vdd sg13_lv_pmos w=8.0u l=0.13u as=2.720p ad=2.720p ps=16.68u pd=16.68u
 
 * write driver, bl to dat and blb to its inverse while wen is high
-xwn0 bl datb wn0 vss sg13_lv_nmos w=16.0u l=0.13u as=5.440p ad=5.440p ps=32.68u pd=32.68u
-xwe0 wn0 wen vss vss sg13_lv_nmos w=16.0u l=0.13u as=5.440p ad=5.440p ps=32.68u pd=32.68u
-xwn1 blb dat wn1 vss sg13_lv_nmos w=16.0u l=0.13u as=5.440p ad=5.440p ps=32.68u pd=32.68u
-xwe1 wn1 wen vss vss sg13_lv_nmos w=16.0u l=0.13u as=5.440p ad=5.440p ps=32.68u pd=32.68u
+xwn0 bl datb wn0 vss sg13_lv_nmos w=8.0u l=0.13u as=2.720p ad=2.720p ps=16.68u pd=16.68u
+xwe0 wn0 wen vss vss sg13_lv_nmos w=8.0u l=0.13u as=2.720p ad=2.720p ps=16.68u pd=16.68u
+xwn1 blb dat wn1 vss sg13_lv_nmos w=8.0u l=0.13u as=2.720p ad=2.720p ps=16.68u pd=16.68u
+xwe1 wn1 wen vss vss sg13_lv_nmos w=8.0u l=0.13u as=2.720p ad=2.720p ps=16.68u pd=16.68u
 * pMOS only holds the high side, which is precharged except after reset
 xwp0 bl datb wp0 vdd sg13_lv_pmos w=2.00u l=0.13u as=0.680p ad=0.680p ps=4.68u pd=4.68u
 xwq0 wp0 wen_n vdd vdd sg13_lv_pmos w=2.00u l=0.13u as=0.680p ad=0.680p ps=4.68u pd=4.68u

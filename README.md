@@ -121,7 +121,7 @@ The demo leaves its results in `build/demo`:
 | `build/demo/spec/table.md` | Table of the rows that the convert testbench judges |
 | `build/demo/spec/convert/tt/` | The deck (`run.sp`), the ngspice log (`run.log`), the waveforms (`convert.raw`) and the figures (`post.log`) |
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`. `bash .ci/run` does what CI does: it installs its packages, regenerates the netlists, the transfer table, the event generator's layout and the encoder's gate netlist, runs `signoff run` on `signoff/eventgen.toml` and `signoff/keeprail.toml`, prints `signoff/pending` and runs `make test`. The two crossings configurations are run by `make crossings` alone.
+Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`. `bash .ci/run` does what CI does: it installs its packages, regenerates the netlists, draws every block, builds the transfer table and the encoder's gate netlist, runs `signoff run` on `signoff/keeprail.toml` and, in the background, on the five block configurations (`eventgen`, `start_tree`, `delay_line`, `stop_tree` and `capture_bank`), prints `signoff/pending` and runs `make test`. The two crossings configurations are run by `make crossings` alone.
 
 ## Results
 

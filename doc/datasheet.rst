@@ -306,10 +306,52 @@ Other figures
 Layout
 ------
 
-The event generator's analog core (``ip/eg_core.sp``) is drawn by ``layout/eventgen.py`` in 43.2 by 35.9 um (1549 um\ :sup:`2`), with the cell mirror-symmetric, the bitlines side by side and the two MIM capacitors matched. DRC is clean and LVS matches (``signoff run signoff/eventgen.toml``). The control (``ip/eg_control.sp``, 196 devices) is drawn by ``layout/eg_control.py`` in 43.9 by 25.6 um (1123 um\ :sup:`2`), in four rows of gates whose order is chosen by a seeded annealing to shorten the wires. DRC is clean and LVS matches. Its gates are sized for the drawn wires, and every whole-circuit figure of this datasheet simulates both parts extracted. The start tree, the line, the stop tree and the capture bank are not drawn yet.
+Every analog block is drawn with the kit's PCells, placed one at a time by a short KLayout script, and signed off as a block by its own configuration (DRC, LVS, capacitance extraction and rows on the block alone). Every whole-circuit figure of this datasheet simulates all six parts extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Script and configuration
+     - Size
+     - Rows on the block alone
+   * - Event generator core
+     - ``layout/eventgen.py``, ``signoff/eventgen.toml``
+     - 43.2 x 35.9 um (1549 um\ :sup:`2`)
+     - three conversions with 0 errors and a data skew of at most 0.17 % at 0.6 V, every corner
+   * - Event generator control
+     - ``layout/eg_control.py``, ``signoff/eventgen.toml``
+     - 43.9 x 25.6 um (1123 um\ :sup:`2`), 196 MOS
+     - with the core
+   * - Start tree
+     - ``layout/start_tree.py``, ``signoff/start_tree.toml``
+     - 15.7 x 13.7 um (215 um\ :sup:`2`), 26 MOS
+     - launch skew 1.5 ps at ff_hot, at most 2.2 % of a line stage at every corner
+   * - Delay line
+     - ``layout/delay_line.py``, ``signoff/delay_line.toml``
+     - 279.5 x 16.8 um (4695 um\ :sup:`2`), 130 stages and 68 dummies
+     - tap arrivals within 0.05 stage of their runs' straight lines; no tap past the halt gate moves once run is low
+   * - Stop tree
+     - ``layout/stop_tree.py``, ``signoff/stop_tree.toml``
+     - 271.8 x 16.3 um (4430 um\ :sup:`2`)
+     - leaf skew at most 0.06 stage, clk-clkb gap at most 0.25 stage, run falls 2 to 5.5 stages after the bank closes
+   * - Capture bank
+     - ``layout/capture_bank.py``, ``signoff/capture_bank.toml``
+     - 271.8 x 5.85 um (1590 um\ :sup:`2`), 768 MOS
+     - two tap patterns captured and held with 0 errors
+
+The core is mirror-symmetric, with the bitlines side by side and the two MIM capacitors matched. The control's gates are in four rows whose order is chosen by a seeded annealing to shorten the wires. The start tree's go and line_in branches are mirrored about its centre line. The line is three rows of stages at the bank's 4.2 um tap pitch, with every tapped stage in the top row under its pin, its untapped followers below it, a dummy at every free site and every MIM unrotated on its own Metal5 plate. The bank abuts the line's tap edge, and the stop tree lies above the bank with each leaf over its group of eight latches, each branch halfway between its leaves and the same 100.8 um from the root to every branch.
 
 .. image:: eg_core_layout.png
 
 .. image:: eg_control_layout.png
 
-The plots are made by ``python3 doc/plots.py`` from the model runs named above, and the layout pictures by ``python3 layout/eventgen.py --png doc/eg_core_layout.png`` and ``python3 layout/eg_control.py --png doc/eg_control_layout.png``.
+.. image:: start_tree_layout.png
+
+.. image:: delay_line_layout.png
+
+.. image:: stop_tree_layout.png
+
+.. image:: capture_bank_layout.png
+
+The plots are made by ``python3 doc/plots.py`` from the model runs named above, and each layout picture by its script with ``--png``.

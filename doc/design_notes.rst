@@ -392,6 +392,10 @@ The start tree's dummy load on line_in was also too small. go drives the control
 
 Attempt 5 gives 5.70 pJ at tt and 5.66 to 5.80 pJ at the other corners, with codes 47, 35, 29 and 19 at tt (49, 35, 29 and 19 before, since the stop tree is now faster). func at sf_cold read code 58 at 0.6 V, with the edge at stage 110, past the gate, and 0 errors at 0.6, 0.8 and 1.32 V (``signoff sim signoff/keeprail.toml func --corner sf_cold``). The bitline capacitance was not changed.
 
+With every leaf drawn and extracted (``signoff sim signoff/keeprail.toml convert`` on a5d3804), the energy at tt rose to 6.14 pJ, and to 6.09 to 6.22 pJ at the other corners. The charge split as 2.89 pC for the event generator, 0.80 pC for the line, 0.72 pC for the stop tree, 0.59 pC for the bank and 0.12 pC for the start tree. The stop tree's own wire (its H-tree carries 100.8 um from the root to each branch) and the bank's clock wire took most of the rise, and the estimated wires of stop and done in the top level add about 0.04 pC. Attempt 6 then halved the precharge and both write devices of the core to 8 um each, as the third attempt had tried on a copy. The event generator alone still converts with 0 errors at every corner at 0.6 V, with both bitlines at 1.004 to 1.006 vdd at read start and t_eg 83.2 ns at tt and 355 ns at ss_cold, 4 % longer (``signoff run signoff/eventgen.toml``, with its three faults caught). func at sf_cold read code 56 with 0 errors. The energy at tt fell to 6.05 pJ, with 6.01 to 6.17 pJ at the other corners: the event generator gave up 0.11 pC, but codes one higher at 1.2 V cost the bank 0.03 pC. ``energy_1v2`` stays in ``signoff/pending`` with 6.05 pJ as its best drawn figure.
+
+Two more levers were tried or weighed and not built. One-times inverters driving each leaf's clk and clkb would save about 0.06 pC, but the extracted stop tree's bench then read a clock gap of 0.80 stage at sf_cold against its 0.3 stage. A binary H-tree for stop_n (the same 101.6 um to every branch through two junctions instead of detours) would save about 0.03 pC. A smaller bitline capacitance is the lever that remains, and it needs finer taps first, because the mean step at fs_hot is already 23.1 mV against the 24 mV kept as margin.
+
 Drawing the other blocks
 ~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -19,9 +19,8 @@ xcbl bl vss cap_cmim w=20u l=20u
 xcblb blb vss cap_cmim w=20u l=20u
 
 * precharge
-* 8 um each: the bitlines are restored well inside the read's share at
-* every corner, and the drive that a wider device adds costs charge on
-* pre_n and wen at every conversion.
+* 8 um each: the bitlines still start the read at the rail at every
+* corner, and wider devices cost charge on pre_n and wen at every conversion.
 xpre0 bl pre_n vdd vdd sg13_lv_pmos w=8.0u l=0.13u as=2.720p ad=2.720p ps=16.68u pd=16.68u
 xpre1 blb pre_n vdd vdd sg13_lv_pmos w=8.0u l=0.13u as=2.720p ad=2.720p ps=16.68u pd=16.68u
 

@@ -158,15 +158,7 @@ class Bank(Drawing):
     """The bank's top cell and its latch cells, each drawn in its own coordinates."""
 
     def __init__(self, pya):
-        self.pya = pya
-        self.layout = pya.Layout()
-        self.layout.dbu = 0.001
-        self.root = self.layout.create_cell(CELL)
-        self.top = self.root
-        self.cells = {}
-
-    def xf(self):
-        return self.pya.DTrans()
+        super().__init__(pya, CELL)
 
     def place(self, cell, x, y=0.0):
         self.root.insert(self.pya.DCellInstArray(cell.cell_index(), self.pya.DTrans(self.pya.DVector(x, y))))

@@ -199,15 +199,7 @@ class Line(Drawing):
     """The top cell, and the cell being drawn."""
 
     def __init__(self, pya):
-        self.pya = pya
-        self.layout = pya.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell(CELL)
-        self.root = self.top
-        self.cells = {}
-
-    def xf(self):
-        return self.pya.DTrans()
+        super().__init__(pya, CELL)
 
     def place(self, cell, x, y, mirror=False):
         if mirror:

@@ -64,11 +64,12 @@ def load_kit():
 class Drawing:
     """The top cell, and the transform of the half being drawn."""
 
-    def __init__(self, pya):
+    def __init__(self, pya, cell="eg_core"):
         self.pya = pya
         self.layout = pya.Layout()
         self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("eg_core")
+        self.top = self.layout.create_cell(cell)
+        self.root = self.top
         self.cells = {}
         self.mirror = False
         self.vdd_rail = None

@@ -7,6 +7,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+from eg_control import read_subckts  # noqa: E402
 from eventgen import (  # noqa: E402
     METAL1, METAL2, NWELL, PSD, M1_PIN, M1_TEXT, M2_PIN, M2_TEXT,
     Drawing, Geo, in_scratch, label, load_kit, m3, poly_contact, save, via1, via2,
@@ -76,38 +77,6 @@ TRACKS = {
     "branch": {"launch": HIGH, "go_n": HIGH, "go": HIGH, "line_n": HIGH, "line_in": HIGH},
     "launch": {"start_n": LOW, "ready_n": LOW, "rst": HIGH},
 }
-
-
-def spice_lines(path):
-    """Lines of a SPICE file with continuations joined and comments dropped."""
-    lines = []
-    with open(path) as f:
-        for raw in f:
-            line = raw.rstrip()
-            if not line or line.startswith("*"):
-                continue
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            else:
-                lines.append(line)
-    return lines
-
-
-def read_subckts(path):
-    """Every .subckt of a file: name to (ports, instance lines)."""
-    found = {}
-    name = None
-    for line in spice_lines(path):
-        words = line.split()
-        key = words[0].lower()
-        if key == ".subckt":
-            name = words[1]
-            found[name] = (words[2:], [])
-        elif key == ".ends":
-            name = None
-        elif name and key.startswith("x"):
-            found[name][1].append(words)
-    return found
 
 
 class Device:
@@ -192,11 +161,7 @@ class Tree(Drawing):
     """The top cell, drawn in the coordinates of the row and half at hand."""
 
     def __init__(self, pya):
-        self.pya = pya
-        self.layout = pya.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell(CELL)
-        self.cells = {}
+        super().__init__(pya, CELL)
         self.trans = pya.DTrans()
 
     def xf(self):

@@ -338,12 +338,7 @@ class Tree(Drawing):
     """The top cell, and the cell that is being drawn."""
 
     def __init__(self, pya):
-        self.pya = pya
-        self.layout = pya.Layout()
-        self.layout.dbu = 0.001
-        self.root = self.layout.create_cell(CELL)
-        self.top = self.root
-        self.cells = {}
+        super().__init__(pya, CELL)
         self.trans = pya.DTrans()
 
     def xf(self):

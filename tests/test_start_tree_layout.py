@@ -5,19 +5,12 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 
+import eg_control  # noqa: E402
 import start_tree  # noqa: E402
 
 
 def subckt_ports(path, name):
-    words = []
-    for line in path.read_text().splitlines():
-        if words and line.startswith("+"):
-            words += line[1:].split()
-        elif words:
-            break
-        elif line.lower().startswith(".subckt " + name + " "):
-            words = line.split()[2:]
-    return words
+    return eg_control.read_subckts(path)[name][0]
 
 
 # ports

@@ -6,20 +6,13 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 
 import capture_bank  # noqa: E402
+import eg_control  # noqa: E402
 import gen_taps  # noqa: E402
 import stop_tree  # noqa: E402
 
 
 def subckt_ports(path, name):
-    words = []
-    for line in path.read_text().splitlines():
-        if words and line.startswith("+"):
-            words += line[1:].split()
-        elif words:
-            break
-        elif line.lower().startswith(".subckt " + name + " "):
-            words = line.split()[2:]
-    return words
+    return eg_control.read_subckts(path)[name][0]
 
 
 # ports

@@ -112,7 +112,7 @@ The protocol is four-phase:
 1. Hold rst_n low while the rail ramps and for at least 600 ns after the rail is up. This is one traversal of the line at ss_cold, 0.6 V, so the line is flushed of what power-up left in it.
 2. Raise start at least 150 ns after rst_n has risen, and only while done and valid are both low. The event generator raises its internal ready at most 99 ns after rst_n (ss_cold, 0.6 V, ``signoff run signoff/eventgen.toml``, core and control extracted), and the start tree holds an earlier start until then.
 3. done rises when therm has been captured. The encoder registers therm four clocks after done rises (two in its synchroniser and WAIT = 2 more), gives the count and add four clocks (COUNT_WAIT = 4), then registers the code and raises valid, about ten clocks after done.
-4. Lower start once valid has risen. done falls after start has fallen, the event generator has returned to idle and the start edge has left the line's tail. valid falls after the synchronised done has fallen.
+4. Lower start once valid has risen. done falls after start has fallen, the event generator has returned to idle and the start edge has left the line up to its halt gate. valid falls after the synchronised done has fallen.
 
 To recover a stalled conversion, hold rst_n low for at least 600 ns. start may stay high meanwhile. The reset recovery bench (``signoff sim signoff/keeprail.toml recover --corner tt``) resets inside a conversion with start held high and reads the same code before and after.
 

@@ -20,7 +20,7 @@ Review of the plan
      - Back-to-back conversions start on a stale line
      - done fell a few ns after start at ff_hot, 1.2 V while the falling edge still needed tens of ns to clear the line, so the next start captured old ones.
      - serious
-     - done falls only after the tail has risen and fallen again and stop has fallen (``ip/stop_tree.sp``, C-elements ``xseen`` and ``xdone``).
+     - done falls only after the line's last watched node has risen and fallen again and stop has fallen (``ip/stop_tree.sp``, C-elements ``xseen`` and ``xdone``). Since the line halts after capture, that node is stage 62 (``last``), the last one that the edge always reaches, and the stages past the halt gate are parked from capture on.
      - func starts the second conversion one node clock after done falls, at every corner (``function_tt``, ``function_corners``).
    * - R2
      - First conversion after reset skips the write or stalls
@@ -118,7 +118,7 @@ Second review of the plan
      - Waiting for the tail before done rises cannot fit 20 ns at 1.2 V
      - At 1.2 V the line takes far longer than the count needs.
      - serious
-     - done rises at capture, and falls only after the tail has risen and fallen again and stop has fallen.
+     - done rises at capture, and falls only after the last watched node of the line (the tail then, stage 62 once the line halts) has risen and fallen again and stop has fallen.
      - convert prints t_conv_1v2_ns at every corner (``conversion_time_1v2``); func covers the following conversion.
    * - 5
      - The idle-current fallback needs a wake signal

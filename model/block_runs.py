@@ -288,9 +288,11 @@ def eg_point(values, failed, setting, point):
             raise RetryError(f"{where}: {name} missing, the conversion did not finish inside its window")
     (ready1, go1, in1, stop1, read1, go2, in2, stop2, read2, stopfall1, rbit1, rbit2) = sweeps.require(
         values, failed, EG_MEASURES, where)
-    if not ready1 < go1 < stop1 < times["t_off1"]:
+    # rbit is read at the end of each window, so the read must end a quarter of a wait before it
+    settle = 0.25 * guess(setting, point) * point.stretch
+    if not ready1 < go1 < stop1 < times["t_off1"] - settle:
         raise RetryError(f"{where}: the first conversion did not finish inside its start pulse")
-    if not stop1 < stopfall1 < go2 < stop2 < times["t_read_back"]:
+    if not stop1 < stopfall1 < go2 < stop2 < times["t_read_back"] - settle:
         raise RetryError(f"{where}: the return or the second conversion did not finish in time")
     if not (go1 < read1 < stop1 and go2 < read2 < stop2):
         raise ModelError(f"{where}: the read's word-line rise is not inside its conversion")

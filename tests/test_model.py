@@ -65,6 +65,15 @@ def test_eg_point_from_log():
     assert 0 < result["t_read"][1] < result["t_eg"][1]
 
 
+def test_read_ending_at_the_window_is_run_again():
+    values, failed, _ = point_values("eg", 0.8)
+    times = runs.eg_times(TT, model.Point(0.8, 25.0))
+    # stop rises just before go falls, so rbit is still on its way up when it is read
+    values["stop1"] = times["t_off1"] - 4e-12
+    with pytest.raises(runs.RetryError, match="first conversion"):
+        runs.eg_point(values, failed, TT, model.Point(0.8, 25.0))
+
+
 def test_truncated_eg_log_is_run_again():
     pieces = runs.split_log(log("model_eg_truncated.log"), "eg")
     values, failed, _ = sweeps.parse_log(pieces[0.6, 25.0][1])

@@ -1,5 +1,6 @@
 """Delay line layout tests"""
 import pathlib
+import subprocess
 import sys
 
 import pytest
@@ -57,11 +58,11 @@ def test_tap_pins_sit_over_the_bank_pins():
     assert all(delay_line.SITES[stage][0] == delay_line.TOP for stage in delay_line.TAPS)
 
 
-def test_bank_layout_has_its_tap_pins_there():
-    gds = ROOT / "build" / "gds" / "capture_bank.gds"
-    if not gds.exists():
-        pytest.skip("build/gds/capture_bank.gds is not built")
-    pya = pytest.importorskip("klayout.db")
+def test_bank_layout_has_its_tap_pins_there(tmp_path):
+    gds = tmp_path / "capture_bank.gds"
+    subprocess.run([sys.executable, str(ROOT / "layout" / "capture_bank.py"), "--out", str(gds)],
+                   cwd=ROOT, check=True)
+    import klayout.db as pya
     layout = pya.Layout()
     layout.read(str(gds))
     found = {}

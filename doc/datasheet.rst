@@ -3,7 +3,7 @@ keeprail datasheet
 
 keeprail is a supply monitor for IHP SG13G2 that needs no reference. It turns the rail of an energy-harvesting sensor node (0.6 to 1.32 V, -40 to 85 C) into a thermometer code and, through its encoder, into a trimmed 7-bit code. A start edge launches a self-timed 6T cell and an sg13_lv inverter line together. The cell's read discharges a 0.6 pF bitline through its access and pull-down stack, and when it completes, a bank of 64 latches records how far the start edge has run down the line. The stack slows faster than the line's stages as the rail falls, so the code falls as the rail rises. Every block runs from the monitored rail, and there is no bandgap, comparator or bias current.
 
-Each figure below names the run that made it and whether it comes from the model, from the schematic or from the extracted layout of the event generator. "Extracted event generator" means that the event generator's core and control were simulated from their drawn layouts and every other block from its schematic. "CI run" is the clean-clone ``.ci/run`` of revision 4071758, whose ``signoff run signoff/keeprail.toml`` ran every bench at the five corners named in each table.
+Each figure below names the run that made it and whether it comes from the model, from the schematic or from extracted layouts. "All extracted" means that the event generator's core and control, the start tree, the line, the stop tree and the capture bank were all simulated from their drawn layouts, and only the kit's own cells in the testbenches from their netlists. "CI run" is the clean-clone ``.ci/run`` of revision 56112a6, whose ``signoff run signoff/keeprail.toml`` ran every bench at the five corners named in each table. Its model stopped at one point (ss_cold, -40 C, 0.86 V), where the read ended 4 ps inside its window; the model now runs such a point again, and that corner and temperature comes from ``signoff sim signoff/keeprail.toml model --corner ss_cold --at temp=-40`` on d14fa2c.
 
 Block diagram
 -------------
@@ -110,13 +110,13 @@ Conversion protocol
 The protocol is four-phase:
 
 1. Hold rst_n low while the rail ramps and for at least 600 ns after the rail is up. This is one traversal of the line at ss_cold, 0.6 V, so the line is flushed of what power-up left in it.
-2. Raise start at least 150 ns after rst_n has risen, and only while done and valid are both low. The event generator raises its internal ready at most 99 ns after rst_n (ss_cold, 0.6 V, ``signoff run signoff/eventgen.toml``, core and control extracted), and the start tree holds an earlier start until then.
+2. Raise start at least 150 ns after rst_n has risen, and only while done and valid are both low. The event generator raises its internal ready at most 108 ns after rst_n (ss_cold, 0.6 V, ``signoff run signoff/eventgen.toml``, core and control extracted), and the start tree holds an earlier start until then.
 3. done rises when therm has been captured. The encoder registers therm four clocks after done rises (two in its synchroniser and WAIT = 2 more), gives the count and add four clocks (COUNT_WAIT = 4), then registers the code and raises valid, about ten clocks after done.
 4. Lower start once valid has risen. done falls after start has fallen, the event generator has returned to idle and the start edge has left the line up to its halt gate. valid falls after the synchronised done has fallen.
 
 To recover a stalled conversion, hold rst_n low for at least 600 ns. start may stay high meanwhile. The reset recovery bench (``signoff sim signoff/keeprail.toml recover --corner tt``) resets inside a conversion with start held high and reads the same code before and after.
 
-.. list-table:: Conversion time, start rising to done rising (convert at the five corners, extracted event generator, CI run)
+.. list-table:: Conversion time, start rising to done rising (convert at the five corners, all extracted, CI run)
    :header-rows: 1
 
    * - Rail
@@ -127,17 +127,17 @@ To recover a stalled conversion, hold rst_n low for at least 600 ns. start may s
      - fs_hot
      - Limit
    * - 0.6 V
-     - 93.8 ns
-     - 399.2 ns
-     - 36.2 ns
-     - 167.5 ns
-     - 66.0 ns
+     - 106.2 ns
+     - 458.7 ns
+     - 40.6 ns
+     - 187.4 ns
+     - 75.6 ns
      - 1000 ns
    * - 1.2 V
-     - 7.2 ns
-     - 9.1 ns
-     - 5.7 ns
-     - 7.2 ns
+     - 8.1 ns
+     - 10.3 ns
+     - 6.4 ns
+     - 8.1 ns
      - 7.3 ns
      - 20 ns
 
@@ -191,7 +191,7 @@ At 50 MHz the encoder therefore works from 0.8 V up at ss, -40 C, the slowest co
 Code against rail
 -----------------
 
-The code is the number of therm bits set. At tt and 25 C (convert, extracted event generator, CI run), with the spread over the five corners, each at its own temperature:
+The code is the number of therm bits set. At tt and 25 C (convert, all extracted, CI run), with the spread over the five corners, each at its own temperature:
 
 .. list-table::
    :header-rows: 1
@@ -202,28 +202,28 @@ The code is the number of therm bits set. At tt and 25 C (convert, extracted eve
      - 0.9 V
      - 1.2 V
    * - Code at tt, 25 C
-     - 49
+     - 47
      - 35
-     - 29
-     - 19
+     - 30
+     - 21
    * - Least and largest over the corners
-     - 41 (fs_hot) to 59 (sf_cold)
-     - 31 to 37
-     - 26 to 32
-     - 17 to 20
+     - 40 (fs_hot) to 57 (sf_cold)
+     - 32 to 36
+     - 27 to 33
+     - 20 to 21
 
-Neighbouring rails are at least 5 codes apart at every corner (ff_hot, sf_cold and fs_hot) and the mean step from 0.6 to 0.9 V is at most 20 mV (fs_hot), against limits of 1 code and 30 mV. No bubble was seen at any rail or corner.
+Neighbouring rails are at least 3 codes apart at every corner (ss_cold, 0.8 and 0.9 V) and the mean step from 0.6 to 0.9 V is at most 23.1 mV (fs_hot), against limits of 1 code and 30 mV. No bubble was seen at any rail or corner. At 1.32 V the codes are 18 to 19.
 
 .. image:: code_vs_rail.png
 
-The plot comes from the model at 25 C, in 20 mV steps (the model bench at the five corners and -40, 25 and 85 C, extracted event generator, CI run; ``make plots`` runs the same bench and draws the plots). The model reads one code above the whole circuit at 0.8 V at every corner (``agree``), because it leaves out the capture latch's setup time.
+The plot comes from the model at 25 C, in 20 mV steps (the model bench at the five corners and -40, 25 and 85 C, all extracted, CI run; ``make plots`` runs the same bench and draws the plots). The model reads within 2 codes of the whole circuit at 0.8 V at every corner (``agree``: 0 at tt, 1 at ss_cold and sf_cold, 2 at ff_hot and fs_hot). It takes the drawn wire on the line's nodes and the bank's clock pair from the extraction, and leaves out the capture latch's setup time.
 
 Error after trim
 ----------------
 
 The code is decoded to a rail through the typical transfer (tt, 25 C, ``model/decode.csv``). The trim is the code offset, set on trim[5:0], that makes the code read 0.8 V at 0.8 V and 25 C. The error after trim is the worst difference between the decoded and the true rail over 0.6 to 1.0 V.
 
-.. list-table:: Worst error after trim over 0.6 to 1.0 V (model, extracted event generator, CI run)
+.. list-table:: Worst error after trim over 0.6 to 1.0 V (model, all extracted, CI run)
    :header-rows: 1
 
    * - Corner
@@ -232,32 +232,32 @@ The code is decoded to a rail through the typical transfer (tt, 25 C, ``model/de
      - 25 C
      - 85 C
    * - tt
-     - 0
-     - 89 mV
-     - 9 mV
-     - 98 mV
-   * - ss_cold
-     - +2
-     - 55 mV
-     - 49 mV
-     - 126 mV
-   * - ff_hot
      - -1
-     - 109 mV
-     - 29 mV
-     - 81 mV
+     - 63 mV
+     - 42 mV
+     - 127 mV
+   * - ss_cold
+     - +1
+     - 56 mV
+     - 26 mV
+     - 93 mV
+   * - ff_hot
+     - 0
+     - 103 mV
+     - 22 mV
+     - 93 mV
    * - sf_cold
      - +1
-     - 100 mV
-     - 37 mV
-     - 98 mV
+     - 110 mV
+     - 36 mV
+     - 93 mV
    * - fs_hot
-     - 0
-     - 109 mV
-     - 37 mV
-     - 87 mV
+     - -1
+     - 83 mV
+     - 46 mV
+     - 127 mV
 
-The worst is 126 mV at ss_cold, 85 C, against the specification's 60 mV. At 25 C the error stays within 49 mV at every corner, and the rest comes from temperature. The model's code is monotonic in 20 mV steps from 0.6 to 1.32 V at every corner and temperature (0 reversals).
+The worst is 127 mV at tt and fs_hot, 85 C, against the specification's 60 mV. At 25 C the error stays within 46 mV at every corner, and the rest comes from temperature. Above 0.9 V a code is about 40 mV of rail at tt, so a trim one code off its best costs up to that much, which is what the 42 mV at tt, 25 C is. The model's code is monotonic in 20 mV steps from 0.6 to 1.32 V at every corner and temperature (0 reversals).
 
 .. image:: error_after_trim.png
 
@@ -275,32 +275,32 @@ Other figures
      - Run and source
    * - Energy per conversion at 1.2 V
      - at most 6 pJ
-     - 7.01 pJ at tt (6.97 to 7.15 pJ over the corners); missed
-     - convert, extracted event generator, CI run. Event generator 2.83 pC, line 1.56 pC, stop tree 0.88 pC, capture bank 0.50 pC, start tree 0.10 pC. With the control's schematic it was 6.61 pJ.
+     - 6.05 pJ at tt (6.01 to 6.17 pJ over the corners); missed
+     - convert, all extracted, CI run. A start cycle draws 2.79 pC in the event generator, 0.80 pC in the line, 0.72 pC in the stop tree, 0.62 pC in the capture bank and 0.12 pC in the start tree. Before the line halted after capture and the stop tree was regrouped it drew 2.83, 1.56, 0.88, 0.50 and 0.10 pC (7.01 pJ, with only the event generator drawn). With the start tree, line, stop tree and bank schematic it is 5.70 pJ.
    * - Idle current at 1.32 V, 85 C, ff
      - at most 2 uA
-     - 1.18 uA
-     - idle at ff_hot, extracted event generator, CI run, current averaged 200 ns after a conversion
+     - 1.26 uA
+     - idle at ff_hot, all extracted, CI run, current averaged 200 ns after a conversion
    * - Encoder leakage at 1.32 V, 85 C, ff
      - reported
      - 8.8 uA
      - idle at ff_hot, CI run: the synthesised encoder alone on the rail and held in reset, current averaged 110 to 310 ns after the rail settled (8.845 uA)
    * - Sigma of the rail read at 0.6 V before trim
      - at most 45 mV
-     - 20.2 mV
-     - mismatch, 30 fixed-seed samples of the event generator and a line segment at tt, extracted event generator, CI run
+     - 12.7 mV (the samples read 604 to 610 mV at 0.6 V through the transfer table of the drawn blocks)
+     - mismatch, 30 fixed-seed samples of the event generator and a line segment at tt, all extracted, CI run
    * - Edge jitter, an estimate
      - reported
-     - 94 ps at tt, 25 C; at most 234 ps (ss, -40 C), CI run
+     - 112 ps at tt, 25 C; at most 290 ps (ss, -40 C), CI run and the rerun at ss_cold, -40 C
      - Model: output noise over slope from .noise of one line stage and of the read, summed over the stages passed. It is not a transient noise run and is likely high, because a stage held at its switching point integrates its full noise.
    * - Code difference between the two data states
      - 2 % of t_eg
-     - 0.12 % at tt, 0.6 V and at most 0.18 % over the corners; at most 0.27 % in the model
+     - 0.08 % at tt, 0.6 V and at most 0.17 % over the corners; 0.29 % in the model at tt, 25 C
      - ``signoff run signoff/eventgen.toml`` in the CI run, core and control extracted; model at every corner and temperature
    * - Area
      - 
-     - Event generator core 1549 um\ :sup:`2`, control 1123 um\ :sup:`2`. Encoder 18,100 um\ :sup:`2` of cells in a 66,000 um\ :sup:`2` block at 35 % utilisation.
-     - ``layout/eventgen.py``, ``layout/eg_control.py``; ``bash flow/run.sh``. The other blocks are not drawn yet.
+     - Event generator core 1549 um\ :sup:`2`, control 1123 um\ :sup:`2`, start tree 215 um\ :sup:`2`, line 4695 um\ :sup:`2`, stop tree 4430 um\ :sup:`2`, capture bank 1590 um\ :sup:`2`. Encoder 18,100 um\ :sup:`2` of cells in a 66,000 um\ :sup:`2` block at 35 % utilisation.
+     - The layout scripts in ``layout/`` and their block configurations; ``bash flow/run.sh``.
 
 
 Layout

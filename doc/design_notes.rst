@@ -435,6 +435,15 @@ The first cuts of the drawn blocks met these failures:
 - ngspice 45 reads a node past the 99th of an instance line as a parameter when a parameter of that name exists. The bank's bench first named its rail vdd, which signoff also defines as a parameter, so the bank's supply pin was left open and 90 therm bits read wrong at tt. The bench names the rail vdd_cap, as the whole circuit does.
 - DRC found Metal1 minimum area in the bank's shared strips (448 errors), Metal2 spacing and off-grid columns in the stop tree, and Metal3 and Metal4 minimum area and notches at via landings in the line and the bank. Each was fixed in the script.
 
+Release runs and CI time
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/BLOCK.toml --release`` on d14fa2c gave SIGNOFF PASS for each of the five block configurations (event generator, start tree, delay line, stop tree and capture bank), with the planted faults of the event generator and the line caught. The release run of ``signoff/keeprail.toml`` was not made: its plain run already fails the release bar, because ``energy_1v2`` is open at 6.05 pJ and ``read-trip`` and ``brown-out-mode`` are open project rows.
+
+The clean-clone ``bash .ci/run`` of 56112a6 (empty HOME, ``env -i``) took 56 minutes (3365 s), against the 45 minutes aimed at. Its whole-circuit rows took 2880 s, the five block configurations ran beside them and all ended in SIGNOFF PASS, and the faults took 171 s. It exited 1: the model stopped at ss_cold, -40 C, 0.86 V, where the read ended 4 ps inside its window, and that error is not in ``signoff/pending``. The model now runs such a point again with longer windows (d14fa2c); at ss_cold, -40 C that reran 36 of 38 event generator points, because the delay guess there is about 1.5 times short since the drivers were halved. The run time grew from the 43 to 55 minutes of the last revision because every whole-circuit bench now simulates six extracted blocks with their coupling capacitors, and the line carries 68 dummy stages. func still runs twice at tt, 0.8 V, once for each of the two function rows.
+
+The trim_error row reads as an error rather than a miss in this run: the lock gives its three out_of_reach records as text, and signoff reads each record as a file path. Its entry in ``signoff/pending`` keeps it open.
+
 Crossings
 ~~~~~~~~~
 

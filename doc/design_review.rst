@@ -228,8 +228,8 @@ A clean clone of 0d8ed15 ran ``bash .ci/run`` green in 55 minutes with 17 of 19 
      - CI over its time
      - 55 minutes on a clean clone. func runs twice at tt, 0.8 V, and the model took about 8100 s of CPU.
      - moderate
-     - The drawn blocks sign off in the background beside the transfer table and keeprail. func's second run at tt, 0.8 V comes from how signoff schedules ``function_tt`` and ``function_corners``, and was not removed.
-     - The clean-clone ``bash .ci/run`` recorded in the design notes.
+     - The drawn blocks sign off in the background beside the transfer table and keeprail. func's second run at tt, 0.8 V comes from how signoff schedules ``function_tt`` and ``function_corners``, and was not removed. Not met: with every block extracted the clean-clone run of 56112a6 took 56 minutes.
+     - The clean-clone ``bash .ci/run`` recorded in the design notes (*not yet covered*: over its time).
    * - D4
      - Mismatch decode from the schematic table
      - Count 62 at tt, 0.6 V in the table against 78 in the extracted samples, so the decoded rails sat about 90 mV low. Sigma was not affected.

@@ -29,7 +29,6 @@ EG_STEPS = 50
 
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 STDCELL = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-EVENTGEN = ROOT / "ip" / "eventgen.sp"
 NEEDED_CELLS = ("eg_core", "eg_control", "start_tree", "delay_line", "stop_tree", "capture_bank")
 
 # The decks build short lines from the blocks' own stages and latches. A
@@ -158,6 +157,33 @@ def guess(setting, point):
     return sweeps.guess_t_eg(corner, point.rail)
 
 
+# Since the precharge and write devices were halved, sweeps.guess_t_eg reads
+# up to 1.6 times short at ss and at -40 C. The factor below was fitted to
+# ln(t_eg / guess) over the clean-clone CI run of d14fa2c on the drawn blocks
+# (5 corners at -40, 25 and 85 C, 37 rails each, the slower read of each),
+# and holds every one of those 555 points within -24 % and +18 %.
+EG_FIT = {"base": 0.048, "temp": -3.71e-3, "temp2": 5.74e-6, "ss": 0.144, "rail": -0.236, "rail_temp": -3.25e-3}
+EG_FIT_RAIL = 0.96
+EG_HEADROOM = 1.1
+
+
+def eg_correction(process, temp, rail):
+    """t_eg over the guess, as fitted to the CI run."""
+    heat = temp - 25
+    over = rail - EG_FIT_RAIL
+    return math.exp(EG_FIT["base"] + EG_FIT["temp"] * heat + EG_FIT["temp2"] * heat ** 2
+                    + EG_FIT["ss"] * (process == "ss") + (EG_FIT["rail"] + EG_FIT["rail_temp"] * heat) * over)
+
+
+def eg_guess(setting, point):
+    """The event generator's wait: the corrected guess with a tenth in hand.
+
+    The headroom puts the end of the slowest first conversion of the CI run
+    at about 0.8 of its window.
+    """
+    return guess(setting, point) * eg_correction(setting.process, point.temp, point.rail) * EG_HEADROOM
+
+
 def guess_count(rail):
     """Rough stages passed in t_eg, near the typical transfer, only to size the line's run."""
     return 18 * math.exp(2.1 * (1.32 - rail))
@@ -204,17 +230,13 @@ def section(kind, point, body):
 
 # build the event generator deck
 
-def eventgen_wrapper():
-    """ip/eventgen.sp without its includes; signoff's netlist holds the core and the control."""
-    text = EVENTGEN.read_text()
-    if not re.search(r"^\.subckt eventgen\b", text, re.M):
-        raise ModelError(f"{EVENTGEN} holds no eventgen subcircuit")
-    return "".join(line for line in text.splitlines(True) if not line.lower().startswith(".include"))
+# signoff's netlist holds the core and the control
+eventgen_wrapper = sweeps.eventgen_wrapper
 
 
 def eg_times(setting, point):
     """Reset, then two start pulses; the first conversion reads 1 and the second reads 0."""
-    wait = guess(setting, point) * point.stretch
+    wait = eg_guess(setting, point) * point.stretch
     on1 = 6e-9
     off1 = on1 + 2.0 * wait
     on2 = off1 + 0.6 * wait
@@ -256,6 +278,8 @@ def eg_deck(setting, points):
     for point in in_order(points):
         times = eg_times(setting, point)
         half = f"{point.rail / 2:.6g}"
+        # Keep the step on the uncorrected guess. On the corrected one, 0.60 V at
+        # ss_cold, -40 C stopped with a time step too small.
         step = guess(setting, point) * point.stretch / EG_STEPS / point.split
         run = f"tran {spice_time(step)} {spice_time(times['t_off2'])}\n"
         measures = (
@@ -289,7 +313,7 @@ def eg_point(values, failed, setting, point):
     (ready1, go1, in1, stop1, read1, go2, in2, stop2, read2, stopfall1, rbit1, rbit2) = sweeps.require(
         values, failed, EG_MEASURES, where)
     # rbit is read at the end of each window, so the read must end a quarter of a wait before it
-    settle = 0.25 * guess(setting, point) * point.stretch
+    settle = 0.25 * eg_guess(setting, point) * point.stretch
     if not ready1 < go1 < stop1 < times["t_off1"] - settle:
         raise RetryError(f"{where}: the first conversion did not finish inside its start pulse")
     if not stop1 < stopfall1 < go2 < stop2 < times["t_read_back"] - settle:

@@ -17,8 +17,14 @@ sys.path.insert(0, str(ROOT / "ip"))
 import sweeps  # noqa: E402
 from block_runs import TAPS, ModelError, Point, setting_from_env, simulate  # noqa: E402
 from gen_taps import STAGES  # noqa: E402
+from rail_spline import SplineError, spread  # noqa: E402
 
 RAILS = tuple(round(0.60 + 0.02 * k, 2) for k in range(37))
+# The blocks are simulated on every other rail and their delays splined onto
+# the rest. On the clean-clone CI run's 15 points this moved a tap position by
+# at most 0.09 of a code, about the scatter of the runs themselves, and left
+# the trim, the error after trim and the reversals as they were.
+SIMULATED_RAILS = RAILS[::2]
 ERROR_RAILS = tuple(v for v in RAILS if v <= 1.0 + 1e-9)
 TRIM_RAIL = 0.80
 TRIM_TEMP = 25
@@ -279,19 +285,33 @@ def write_table(path, transfer_result, eg, line, temp):
     path.write_text("\n".join(rows) + "\n")
 
 
+def on_rails(results, temp, simulated=SIMULATED_RAILS, rails=RAILS):
+    """Simulated results with those at temp splined onto every rail."""
+    try:
+        return {**results, **spread(results, simulated, temp, rails)}
+    except SplineError as error:
+        raise ModelError(str(error))
+
+
 def run_model(setting):
     temp = setting.temp
-    points = [Point(rail, temp) for rail in RAILS]
+    points = [Point(rail, temp) for rail in SIMULATED_RAILS]
     trim_point = Point(TRIM_RAIL, TRIM_TEMP)
     if trim_point.key not in {p.key for p in points}:
         points.append(trim_point)
     print(f"model: {setting.corner} ({setting.process}), {temp:g} C, {len(RAILS)} rails from "
-          f"{RAILS[0]:.2f} to {RAILS[-1]:.2f} V, trim point {TRIM_RAIL:.2f} V {TRIM_TEMP} C", flush=True)
-    sweep_points = [p for p in points if p.temp == temp]
+          f"{RAILS[0]:.2f} to {RAILS[-1]:.2f} V, {len(SIMULATED_RAILS)} of them simulated, "
+          f"trim point {TRIM_RAIL:.2f} V {TRIM_TEMP} C", flush=True)
     eg, line, noise = simulate(setting, points)
-    missing_noise = [p for p in sweep_points if p.key not in noise]
+    missing_noise = [p for p in points if p.temp == temp and p.key not in noise]
     if missing_noise:
         raise ModelError(f"no noise result at {missing_noise[0].tag()}")
+    return figures(setting, on_rails(eg, temp), on_rails(line, temp), noise)
+
+
+def figures(setting, eg, line, noise, jitter_rails=SIMULATED_RAILS):
+    """Codes, trim, error, reversals and skew on every rail, and the jitter on the simulated ones."""
+    temp = setting.temp
 
     # find the transfer at the run's temperature and at the trim point
     here = transfer(eg, line, RAILS, temp)
@@ -325,7 +345,7 @@ def run_model(setting):
     reversals = sum(code_reversals(RAILS, [here.code[rail, s] for rail in RAILS]) for s in STATES)
     skew, skew_rail = max((skew_pct(eg[rail, temp]["t_eg"][1], eg[rail, temp]["t_eg"][0]), rail)
                           for rail in RAILS)
-    sigma, sigma_rail, read_part, stage_part, passed = jitter(eg, line, noise, here, RAILS, temp)
+    sigma, sigma_rail, read_part, stage_part, passed = jitter(eg, line, noise, here, jitter_rails, temp)
 
     # print the figures
     codes_text = " ".join(f"{here.code[rail, TRIM_STATE]}" for rail in RAILS)

@@ -907,6 +907,15 @@ def wire_loads(netlist_text):
             bank.get("clk0", 0.0), bank.get("clkb0", 0.0))
 
 
+def eventgen_wrapper():
+    """ip/eventgen.sp without its includes, for a deck that brings the core and the control itself."""
+    path = IP / "eventgen.sp"
+    text = path.read_text()
+    if not re.search(r"^\.subckt eventgen\b", text, re.M):
+        raise RunError(f"{path} holds no eventgen subcircuit")
+    return "".join(line for line in text.splitlines(True) if not line.lower().startswith(".include"))
+
+
 def extracted_eventgen(folder, extracted=EXTRACTED):
     """The event generator wrapper on the extracted core and control, as the whole-circuit benches run it."""
     parts = [extracted / f"{cell}.spice" for cell in ("eg_core", "eg_control")]
@@ -914,12 +923,10 @@ def extracted_eventgen(folder, extracted=EXTRACTED):
     if missing:
         raise RunError(f"{', '.join(missing)} missing; signoff extract signoff/keeprail.toml eg_core eg_control "
                        "writes them (make table runs it)")
-    wrapper = "".join(line for line in (IP / "eventgen.sp").read_text().splitlines(True)
-                      if not line.lower().startswith(".include"))
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "eventgen_extracted.sp"
     path.write_text("* event generator on its extracted core and control\n"
-                    + "".join(f".include {part}\n" for part in parts) + wrapper)
+                    + "".join(f".include {part}\n" for part in parts) + eventgen_wrapper())
     return path
 
 

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import agree  # noqa: E402
 import keeprail_model as model  # noqa: E402
 import block_runs as runs  # noqa: E402
+import rail_spline  # noqa: E402
 import sweeps  # noqa: E402
 
 TT = runs.Setting("tt", "tt", 0.8, 25.0, CASES, CASES, CASES)
@@ -131,6 +132,64 @@ def test_part_with_every_point_read_but_a_bad_status_fails(monkeypatch, tmp_path
         runs.run_part("eg", tmp_path, points, lambda p: "", lambda v, f, p, t, d: "ok", False)
 
 
+# Measured times of CI conversions, in ns: ready1 from time 0, go1, in1, read1
+# and stop1 from the first start edge, stopfall1 from its fall, and go2, in2,
+# read2 and stop2 from the second start edge.
+CI_CONVERSIONS = {
+    ("ss_cold", "ss", -40.0, 0.84): (12.828, 8.512, 8.474, 30.938, 39.437, 5.171, 1.672, 1.64, 24.097, 32.62),
+    ("ss_cold", "ss", 85.0, 0.60): (43.363, 44.2, 44.063, 136.77, 172.589, 20.235, 6.407, 6.291, 98.945, 134.963),
+    ("fs_hot", "fs", -40.0, 0.80): (10.874, 6.268, 6.232, 24.213, 30.411, 4.404, 1.413, 1.382, 19.378, 25.594),
+    ("tt", "tt", 25.0, 1.32): (4.872, 0.428, 0.422, 4.211, 5.486, 1.088, 0.428, 0.422, 4.215, 5.497),
+}
+
+
+def ci_conversion(key):
+    corner, process, temp, rail = key
+    setting = runs.Setting(corner, process, rail, temp, CASES, CASES, CASES)
+    point = model.Point(rail, temp)
+    times = runs.eg_times(setting, point)
+    (ready1, go1, in1, read1, stop1, stopfall1, go2, in2, read2, stop2) = (t * 1e-9 for t in CI_CONVERSIONS[key])
+    first, second = times["t_on1"], times["t_on2"]
+    values = {"ready1": ready1, "go1": first + go1, "in1": first + in1, "read1": first + read1,
+              "stop1": first + stop1, "stopfall1": times["t_off1"] + stopfall1, "go2": second + go2,
+              "in2": second + in2, "read2": second + read2, "stop2": second + stop2,
+              "rbit1": rail, "rbit2": 0.0}
+    return setting, point, values
+
+
+@pytest.mark.parametrize("key", sorted(CI_CONVERSIONS))
+def test_slowest_ci_conversions_fit_their_first_windows(key):
+    setting, point, values = ci_conversion(key)
+    result = runs.eg_point(values, set(), setting, point)
+    assert result["t_eg"][1] == pytest.approx((CI_CONVERSIONS[key][4] - CI_CONVERSIONS[key][1]) * 1e-9)
+
+
+def test_uncorrected_guess_is_short_at_ss_and_cold(monkeypatch):
+    monkeypatch.setattr(runs, "eg_correction", lambda process, temp, rail: 1.0)
+    monkeypatch.setattr(runs, "EG_HEADROOM", 1.0)
+    setting, point, values = ci_conversion(("ss_cold", "ss", -40.0, 0.84))
+    with pytest.raises(runs.RetryError, match="first conversion"):
+        runs.eg_point(values, set(), setting, point)
+
+
+def test_eg_correction_follows_the_fit():
+    assert runs.eg_correction("tt", 25, runs.EG_FIT_RAIL) == pytest.approx(math.exp(runs.EG_FIT["base"]))
+    # the CI run read 1.58 at ss_cold, -40 C and 0.88 at tt, 85 C, both at 0.84 V
+    assert runs.eg_correction("ss", -40, 0.84) == pytest.approx(1.58, abs=0.05)
+    assert runs.eg_correction("tt", 85, 0.84) == pytest.approx(0.88, abs=0.05)
+    assert runs.eg_correction("ss", 25, 0.8) / runs.eg_correction("tt", 25, 0.8) == pytest.approx(
+        math.exp(runs.EG_FIT["ss"]))
+
+
+def test_eg_window_is_corrected_and_step_is_not():
+    setting = runs.Setting("ss_cold", "ss", 0.6, -40.0, CASES, CASES, CASES)
+    point = model.Point(0.6, -40.0)
+    deck = runs.eg_deck(setting, [point])
+    assert f"tran {runs.spice_time(runs.guess(setting, point) / runs.EG_STEPS)} " in deck
+    wait = runs.guess(setting, point) * runs.eg_correction("ss", -40.0, 0.6) * runs.EG_HEADROOM
+    assert runs.eg_times(setting, point)["t_off1"] == pytest.approx(6e-9 + 2 * wait)
+
+
 def test_rbit_not_alternating_fails():
     values, failed, _ = point_values("eg", 0.8)
     values["rbit2"] = 0.8
@@ -212,6 +271,93 @@ def test_reversals_counted_against_the_rail():
 def test_skew_in_percent():
     assert model.skew_pct(101.0, 99.0) == pytest.approx(2.0)
     assert model.skew_pct(99.0, 101.0) == pytest.approx(2.0)
+
+
+# spline the blocks onto every rail
+
+def test_spline_keeps_a_cubic_and_its_knots():
+    knots = np.array(model.SIMULATED_RAILS)
+    cubic = lambda v: 4 * v ** 3 - 2 * v ** 2 + v - 3
+    rails = np.array(model.RAILS)
+    assert np.allclose(rail_spline.spline(knots, cubic(knots), rails), cubic(rails), atol=1e-12)
+    wavy = np.sin(9 * knots)
+    assert np.allclose(rail_spline.spline(knots, wavy, knots), wavy, atol=1e-12)
+
+
+def test_spline_refuses_to_extrapolate_or_run_short():
+    knots = [0.6, 0.64, 0.68, 0.72]
+    with pytest.raises(rail_spline.SplineError, match="outside"):
+        rail_spline.spline(knots, [1, 2, 3, 4], [0.74])
+    with pytest.raises(rail_spline.SplineError, match="four knots"):
+        rail_spline.spline(knots[:3], [1, 2, 3], [0.62])
+    with pytest.raises(rail_spline.SplineError, match="rise"):
+        rail_spline.spline(knots[::-1], [1, 2, 3, 4], [0.62])
+
+
+def test_delay_splined_in_its_logarithm():
+    knots = np.array(model.SIMULATED_RAILS)
+    rails = np.array(model.RAILS)
+    delay = lambda v: 2e-9 * np.exp(-6 * v) / (v - 0.35)
+    assert np.allclose(rail_spline.through_rails(knots, delay(knots), rails), delay(rails), rtol=1e-4)
+    # a quantity crossing zero is splined as it is
+    line = lambda v: 1e-12 * (v - 0.9)
+    assert np.allclose(rail_spline.through_rails(knots, line(knots), rails), line(rails), atol=1e-20)
+
+
+def smooth_blocks(rails, temp):
+    """Block results following the rail as a real corner does, for the spline tests."""
+    eg, line = {}, {}
+    for rail in rails:
+        t_eg = 20e-9 * math.exp(-6 * (rail - 0.8)) / (rail - 0.35) * 0.45
+        eg[rail, temp] = {"t_eg": {1: t_eg * 1.002, 0: t_eg}, "t_launch": {1: 20e-12 / rail, 0: 19e-12 / rail},
+                          "t_read": {1: 0.7 * t_eg, 0: 0.7 * t_eg}}
+        stage = 370e-12 * math.exp(-5 * (rail - 0.8))
+        line[rail, temp] = {"tapped_fall": stage, "tapped_rise": 0.98 * stage, "untapped_fall": 0.82 * stage,
+                            "untapped_rise": 0.8 * stage, "gate_fall": 1.15 * stage, "slope": 1.8e9 * rail,
+                            "t_stop": 2.5 * stage}
+    return eg, line
+
+
+def test_spread_keeps_simulated_rails_and_fills_the_rest():
+    temp = -40.0
+    eg, line = smooth_blocks(model.RAILS, temp)
+    sampled = {key: value for key, value in eg.items() if key[0] in model.SIMULATED_RAILS}
+    sampled[model.TRIM_RAIL, model.TRIM_TEMP] = "trim point"
+    spread = model.on_rails(sampled, temp)
+    assert spread[model.TRIM_RAIL, model.TRIM_TEMP] == "trim point"
+    assert spread[0.64, temp] is sampled[0.64, temp]
+    assert set(spread[0.62, temp]) == {"t_eg", "t_launch", "t_read"}
+    for rail in model.RAILS:
+        for state in model.STATES:
+            assert spread[rail, temp]["t_eg"][state] == pytest.approx(eg[rail, temp]["t_eg"][state], rel=1e-4)
+
+
+def test_spread_codes_match_the_full_grid():
+    temp = 25.0
+    eg, line = smooth_blocks(model.RAILS, temp)
+    keep = lambda results: {key: value for key, value in results.items() if key[0] in model.SIMULATED_RAILS}
+    full = model.transfer(eg, line, model.RAILS, temp)
+    splined = model.transfer(model.on_rails(keep(eg), temp), model.on_rails(keep(line), temp), model.RAILS, temp)
+    assert max(abs(full.x[key] - splined.x[key]) for key in full.x) < 0.01
+    assert splined.code == full.code
+
+
+def test_missing_simulated_rail_fails():
+    eg, _ = smooth_blocks(model.SIMULATED_RAILS, 25.0)
+    del eg[0.88, 25.0]
+    with pytest.raises(model.ModelError, match="0.88 V"):
+        model.on_rails(eg, 25.0)
+    eg, _ = smooth_blocks(model.SIMULATED_RAILS, 25.0)
+    del eg[0.92, 25.0]["t_launch"][0]
+    with pytest.raises(model.ModelError, match="t_launch/0"):
+        model.on_rails(eg, 25.0)
+
+
+def test_trim_rail_is_simulated():
+    assert model.TRIM_RAIL in model.SIMULATED_RAILS
+    assert len(model.SIMULATED_RAILS) == 19
+    assert np.allclose(np.diff(model.SIMULATED_RAILS), 0.04)
+    assert model.SIMULATED_RAILS[0] == model.RAILS[0] and model.SIMULATED_RAILS[-1] == model.RAILS[-1]
 
 
 # decode, trim and judge the error

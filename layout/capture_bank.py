@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Capture bank layout"""
 
-import argparse
 import os
 import sys
 
@@ -10,15 +9,14 @@ ROOT = os.path.dirname(HERE)
 sys.path[:0] = [HERE, os.path.join(ROOT, "ip")]
 
 import gen_taps  # noqa: E402
-from eg_control import read_subckts  # noqa: E402
+from eg_control import Device, read_subckts  # noqa: E402
 from eventgen import (  # noqa: E402
-    CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, PSD, VIA1, VIA2, VIA3,
-    M1_PIN, M1_TEXT, M2_PIN, M2_TEXT, Drawing, Geo, in_scratch, load_kit, save,
+    CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, PSD, VIA1, VIA2, VIA3,
+    Drawing, Geo, in_scratch, inset_rails, label, load_kit, save, script_parser, via1, via3,
 )
 
 CELL = "capture_bank"
 SCHEMATIC = os.path.join(ROOT, "ip", "capture_bank.sp")
-M4_TEXT, M4_PIN = (50, 25), (50, 2)
 
 # latch plan
 # Each row holds two chains of shared strips, read left to right. The
@@ -75,10 +73,8 @@ def sizes(lines):
     """Device name (without the x) to (kind, w, l, drain, gate, source) from instance lines."""
     found = {}
     for words in lines:
-        values = dict(w.split("=") for w in words[6:] if "=" in w)
-        kind = "pmos" if "pmos" in words[5] else "nmos"
-        found[words[0][1:]] = (kind, float(values["w"].rstrip("u")), float(values["l"].rstrip("u")),
-                               words[1], words[2], words[3])
+        device = Device(words, {net: net for net in words[1:4]})
+        found[words[0][1:]] = (device.kind, device.w, device.l, device.drain, device.gate, device.source)
     return found
 
 
@@ -154,16 +150,6 @@ def clock_lengths(members):
     return clk, clkb
 
 
-class Bank(Drawing):
-    """The bank's top cell and its latch cells, each drawn in its own coordinates."""
-
-    def __init__(self, pya):
-        super().__init__(pya, CELL)
-
-    def place(self, cell, x, y=0.0):
-        self.root.insert(self.pya.DCellInstArray(cell.cell_index(), self.pya.DTrans(self.pya.DVector(x, y))))
-
-
 # small drawing helpers
 
 def cut(d, layer, x, y):
@@ -174,26 +160,12 @@ def pad(d, layer, x, y, width, height):
     d.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
 
-def strip_via(d, x, y):
-    """Via1 on a strip, pads long side vertical."""
-    cut(d, VIA1, x, y)
-    pad(d, METAL1, x, y, 0.21, 0.29)
-    pad(d, METAL2, x, y, 0.21, 0.29)
-
-
 def stack(d, x, y):
     """Via1 and Via2 stacked on a Metal1 pad, ending on a vertical Metal3 pad."""
     cut(d, VIA1, x, y)
     cut(d, VIA2, x, y)
     pad(d, METAL2, x, y, 0.39, 0.39)
     pad(d, METAL3, x, y, 0.21, 0.29)
-
-
-def via3(d, x, y):
-    """Via3 from a horizontal Metal3 track to a vertical Metal4."""
-    cut(d, VIA3, x, y)
-    pad(d, METAL3, x, y, 0.29, 0.21)
-    pad(d, METAL4, x, y, 0.21, 0.29)
 
 
 def poly_pad(d, x, y):
@@ -271,7 +243,7 @@ def draw_core(d, sizes_of):
     d.box(METAL2, G[0] - WIRE / 2, 0.0, G[0] + WIRE / 2, Y_N + 0.105)
     d.box(METAL2, G[0] - 0.155, Y_N - 0.105, d_column + 0.105, Y_N + 0.105)
     d.box(METAL2, d_column - 0.105, Y_N - 0.105, d_column + 0.105, Y_P + 0.145)
-    strip_via(d, d_column, Y_P)
+    via1(d, d_column, Y_P)
     poly_pad(d, GP[3], Y_P)
     d.box(GATPOLY, GP[3] - 0.065, Y_P, GP[3] + 0.065, YP)
     d.box(METAL1, GP[3] - 0.13, Y_P - 0.105, d_column + 0.15, Y_P + 0.105)
@@ -283,7 +255,7 @@ def draw_core(d, sizes_of):
     d.box(METAL1, Q[0] - 0.08, YN - 0.1, Q[0] + 0.08, Y_N)
     cut(d, VIA1, Q[0], Y_N)
     d.box(METAL2, Q[0] - WIRE / 2, Y_N - 0.145, Q[0] + WIRE / 2, Y_Y + 0.145)
-    strip_via(d, Q[0], YP + 0.145)
+    via1(d, Q[0], YP + 0.145)
     poly_pad(d, GP[0], Y_P)
     d.box(GATPOLY, GP[0] - 0.065, Y_P, GP[0] + 0.065, YP)
     d.box(METAL1, GP[0] - 0.225, Y_P - 0.105, GP[0] + 0.225, Y_P + 0.105)
@@ -329,8 +301,8 @@ def draw_core(d, sizes_of):
         d.box(GATPOLY, x - 0.065, YN, x + 0.065, YP)
 
     # q: strips to the therm pin
-    strip_via(d, Q[2], YN - 0.145)
-    strip_via(d, Q[2], YP + 0.145)
+    via1(d, Q[2], YN - 0.145)
+    via1(d, Q[2], YP + 0.145)
     d.box(METAL2, Q[2] - WIRE / 2, YN - 0.29, Q[2] + WIRE / 2, TOP)
 
     return {"tap": G[0], "therm": Q[2], "clkb": G[1] - 0.075, "clk": G[2] + 0.295,
@@ -346,11 +318,6 @@ def draw_strap(d, core, variant):
     else:
         poly_pad(d, x, Y_N)
         d.box(METAL1, core["y_end"] - 0.1, Y_N - 0.105, x + 0.13, Y_N + 0.105)
-
-
-def label(d, layer_text, layer_pin, name, x, y, half=0.10):
-    d.text(layer_text, name, x, y)
-    d.box(layer_pin, x - half, y - half, x + half, y + half)
 
 
 # Bank floor plan, in um: the latches in one row at PITCH in tap order, the
@@ -374,7 +341,7 @@ def build(out, png=None):
         count, sum(1 for p in plan if p[2].endswith("inv")), gen_taps.LEAVES))
 
     pya = load_kit()
-    d = Bank(pya)
+    d = Drawing(pya, CELL)
 
     # latch cells
     core_cell = d.layout.create_cell("capture_latch_core")
@@ -393,19 +360,15 @@ def build(out, png=None):
     for i, _, variant, _ in plan:
         x = i * PITCH
         d.place(cells[variant], x)
-        label(d, M2_TEXT, M2_PIN, f"tap{i}", x + core["tap"], 0.20)
-        label(d, M2_TEXT, M2_PIN, f"therm{i}", x + core["therm"], TOP - 0.20)
+        label(d, f"tap{i}", x + core["tap"], 0.20, half=0.10)
+        label(d, f"therm{i}", x + core["therm"], TOP - 0.20, half=0.10)
 
     # rails, taps and wells
     left, right = -MARGIN, count * PITCH + MARGIN
-    d.pcell("ptap1", {"w": "%gu" % (right - left - 0.6), "l": "0.3u"}, left + 0.3, 0.10)
-    d.box(METAL1, left, 0.0, right, RAIL_TOP)
-    d.pcell("ntap1", {"w": "%gu" % (right - left - 0.6), "l": "1u"}, left + 0.3, NTAP)
-    d.box(METAL1, left, NTAP, right, NTAP + 1.0)
-    d.box(NWELL, left + 0.06, YP - 0.31, right - 0.06, NTAP + 1.24)
+    inset_rails(d, left, right, 0.0, RAIL_TOP, NTAP, YP)
     d.box(PSD, -0.10, YP - 0.30, count * PITCH + 0.10, P_TOP + 0.30)
-    label(d, M1_TEXT, M1_PIN, "vss", left + 0.5, RAIL_TOP / 2)
-    label(d, M1_TEXT, M1_PIN, "vdd", left + 0.5, NTAP + 0.5)
+    label(d, "vss", left + 0.5, RAIL_TOP / 2, metal=1, half=0.10)
+    label(d, "vdd", left + 0.5, NTAP + 0.5, metal=1, half=0.10)
 
     # clock pairs, one per leaf
     lengths = []
@@ -422,7 +385,7 @@ def build(out, png=None):
         d.box(METAL4, pin - WIRE / 2, Y_FORK - WIRE / 2, pin + WIRE / 2, TOP)
         d.box(METAL4, riser - WIRE / 2, Y_FORK - WIRE / 2, pin + WIRE / 2, Y_FORK + WIRE / 2)
         d.box(METAL4, riser - WIRE / 2, Y_CLK_TRACK - WIRE / 2, riser + WIRE / 2, Y_FORK + WIRE / 2)
-        label(d, M4_TEXT, M4_PIN, f"clk{leaf}", pin, TOP - 0.20)
+        label(d, f"clk{leaf}", pin, TOP - 0.20, metal=4, half=0.10)
 
         # clkb: onto Metal3 below its pin, then down between two latches
         # and under the clk track
@@ -431,7 +394,7 @@ def build(out, png=None):
         via3(d, pin, Y_FORK)
         d.box(METAL3, riser - WIRE / 2, Y_FORK - WIRE / 2, pin + 0.145, Y_FORK + WIRE / 2)
         d.box(METAL3, riser - WIRE / 2, Y_CLKB_TRACK - WIRE / 2, riser + WIRE / 2, Y_FORK + WIRE / 2)
-        label(d, M4_TEXT, M4_PIN, f"clkb{leaf}", pin, TOP - 0.20)
+        label(d, f"clkb{leaf}", pin, TOP - 0.20, metal=4, half=0.10)
         lengths.append(clock_lengths(members))
 
     clk, clkb = lengths[0]
@@ -440,33 +403,14 @@ def build(out, png=None):
     if spread > 1e-6:
         raise SystemExit("clock wires differ in length")
 
-    # write the layout
-    save(pya, d.layout, d.root, out)
-    if png:
-        _, members = group_span(0, count)
-        picture(pya, out, png, pya.DBox(-MARGIN, -0.3, (members[-1] + 1) * PITCH + 0.5, TOP + 0.3))
-        print("%s: first leaf's group" % png)
-
-
-def picture(pya, gds, path, box, width=1000):
-    """A picture of part of the layout, width pixels wide."""
-    view = pya.LayoutView()
-    view.load_layout(gds, True)
-    lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech",
-                       "klayout", "tech", "sg13g2.lyp")
-    if os.path.exists(lyp):
-        view.load_layer_props(lyp)
-    view.max_hier()
-    view.zoom_box(box)
-    view.save_image(path, width, int(width * box.height() / box.width()))
+    # write the layout, its picture of the first leaf's group only
+    _, members = group_span(0, count)
+    box = pya.DBox(-MARGIN, -0.3, (members[-1] + 1) * PITCH + 0.5, TOP + 0.3)
+    save(pya, d.layout, d.root, out, png, 1000, box)
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--out", default="build/gds/capture_bank.gds")
-    ap.add_argument("--png", nargs="?", const="doc/capture_bank_layout.png",
-                    help="also write a picture of the layout (default doc/capture_bank_layout.png)")
-    args = ap.parse_args()
+    args = script_parser(__doc__, "build/gds/capture_bank.gds", "capture_bank_layout.png").parse_args()
     in_scratch("capture_bank-", build, args.out, args.png)
 
 

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Delay line layout"""
 
-import argparse
 import os
 import sys
 
@@ -10,8 +9,8 @@ ROOT = os.path.dirname(HERE)
 sys.path[:0] = [HERE, os.path.join(ROOT, "ip")]
 
 from eventgen import (  # noqa: E402
-    ACTIV, GATPOLY, CONT, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PSD, TOPMETAL1, VIA2, VIA3,
-    M2_PIN, M2_TEXT, Drawing, in_scratch, load_kit, via1, via2, via3,
+    GATPOLY, CONT, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PSD, TOPMETAL1, VIA2, VIA3,
+    Drawing, Geo, in_scratch, label, load_kit, save, script_parser, via1, via2, via3,
 )
 from gen_taps import HALT_STAGE, LINE_ROWS, MIM_SIDE, STAGES, tap_positions  # noqa: E402
 
@@ -195,32 +194,15 @@ def pins():
     return found
 
 
-class Line(Drawing):
-    """The top cell, and the cell being drawn."""
-
-    def __init__(self, pya):
-        super().__init__(pya, CELL)
-
-    def place(self, cell, x, y, mirror=False):
-        if mirror:
-            at = self.pya.DTrans(self.pya.DTrans.M90, self.pya.DVector(x + PITCH, y))
-        else:
-            at = self.pya.DTrans(self.pya.DVector(x, y))
-        self.root.insert(self.pya.DCellInstArray(cell.cell_index(), at))
-
-
 def mos(d, kind, w, l, x_gate, bottom):
     """A kit MOS with its gate centred on x_gate and its Activ from `bottom`.
     Returns the x of its left and right strips and its gate's poly (x0, x1, y0, y1)."""
-    params = {"w": "%gu" % w, "l": "%gu" % l, "ng": "1"}
-    cell = d.variant(kind, params)
-    poly = d.local_boxes(cell, GATPOLY)[0]
-    activ = d.local_boxes(cell, ACTIV)
-    strips = sorted((b[0] + b[2]) / 2 for b in d.local_boxes(cell, METAL1))
-    u = x_gate - (poly[0] + poly[2]) / 2
-    v = bottom - min(b[1] for b in activ)
-    d.pcell(kind, params, u, v)
-    return strips[0] + u, strips[-1] + u, (poly[0] + u, poly[2] + u, poly[1] + v, poly[3] + v)
+    geo = Geo(d, kind, w, l, 1)
+    x0, x1, y0, y1 = geo.fingers[0]
+    u = x_gate - (x0 + x1) / 2
+    v = bottom - geo.bot
+    d.pcell(kind, geo.params, u, v)
+    return geo.strips[0][0] + u, geo.strips[-1][0] + u, (x0 + u, x1 + u, y0 + v, y1 + v)
 
 
 def contact(d, x, y, fingers):
@@ -319,16 +301,11 @@ def land(d, x, y, layer):
     d.box(METAL2, x - 0.19, y - 0.19, x + 0.19, y + 0.19)
 
 
-def label(d, name, x, y):
-    d.text(M2_TEXT, name, x, y)
-    d.box(M2_PIN, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-
-
 def bottom_pin(d, name, x, y):
     """Metal2 from (x, y) straight down to a pin on the bottom edge."""
     d.box(METAL2, x - 0.105, Y_BOTTOM, x + 0.105, y + 0.105)
     d.box(METAL2, x - 0.15, Y_BOTTOM - 0.25, x + 0.15, Y_BOTTOM + 0.25)
-    label(d, name, x, Y_BOTTOM)
+    label(d, name, x, Y_BOTTOM, half=0.1)
 
 
 def row_rails(d, row, left, right):
@@ -392,14 +369,18 @@ def load(d, row, column):
 # first tap run along the lower rows under the first taps.
 def build(out, png=None):
     pya = load_kit()
-    d = Line(pya)
+    d = Drawing(pya, CELL)
 
     # draw the cells and their loads
     kinds = {"stage": stage_cell(d), "dummy": dummy_cell(d), "gate": gate_cell(d)}
     placed = [("gate" if stage == HALT_STAGE + 1 else "stage",) + site for stage, site in SITES.items()]
     placed += [("dummy", row, column) for row, column in dummies()]
     for kind, row, column in placed:
-        d.place(kinds[kind], *origin(row, column), mirrored(row, column))
+        x, y = origin(row, column)
+        if mirrored(row, column):
+            d.place(kinds[kind], x + PITCH, y, mirror=True)
+        else:
+            d.place(kinds[kind], x, y)
         load(d, row, column)
     left = origin(0, FIRST_COLUMN)[0]
     right = origin(0, LAST_COLUMN)[0] + PITCH
@@ -423,7 +404,7 @@ def build(out, png=None):
     for name, x, y in pins():
         via1(d, x, TOP * ROW_PITCH + Y_STUB)
         d.box(METAL2, x - 0.105, TOP * ROW_PITCH + Y_STUB - 0.145, x + 0.105, Y_TOP)
-        label(d, name, x, y)
+        label(d, name, x, y, half=0.1)
     print("taps: %d pins at %.2f um from x = %.2f, stubs of %.2f um"
           % (len(TAPS), PITCH, BANK_TAP_X, Y_TOP - Y_STUB - TOP * ROW_PITCH))
 
@@ -451,48 +432,14 @@ def build(out, png=None):
     top = TOP * ROW_PITCH
     for name, strap, height in (("vss", X_VSS, RAIL_TOP), ("vdd", X_VDD, NTAP + 1.0)):
         d.box(METAL2, left + strap - 0.25, Y_BOTTOM - 0.25, left + strap + 0.25, top + height)
-        label(d, name, left + strap, Y_BOTTOM)
+        label(d, name, left + strap, Y_BOTTOM, half=0.1)
 
     # write the layout
-    save(pya, d, out, png)
-
-
-def save(pya, d, out, png):
-    """Write the layout with the line as its only top cell, and print its size."""
-    for cell in d.layout.top_cells():
-        if cell.cell_index() != d.root.cell_index():
-            d.layout.delete_cell(cell.cell_index())
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    opts = pya.SaveLayoutOptions()
-    opts.write_context_info = False
-    d.layout.write(out, opts)
-    box = d.root.dbbox()
-    print("%s: %.2f x %.2f um, %.0f um2" % (out, box.width(), box.height(), box.area()))
-    if png:
-        picture(pya, out, png, box)
-        print("%s: %d bytes" % (png, os.path.getsize(png)))
-
-
-def picture(pya, gds, path, box):
-    """A picture of the layout, its long side 1600 pixels."""
-    view = pya.LayoutView()
-    view.load_layout(gds, True)
-    lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech",
-                       "klayout", "tech", "sg13g2.lyp")
-    if os.path.exists(lyp):
-        view.load_layer_props(lyp)
-    view.max_hier()
-    view.zoom_fit()
-    scale = 1600 / max(box.width(), box.height())
-    view.save_image(path, int(box.width() * scale), int(box.height() * scale))
+    save(pya, d.layout, d.root, out, png, 1600, d.root.dbbox())
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--out", default="build/gds/delay_line.gds")
-    ap.add_argument("--png", nargs="?", const="doc/delay_line_layout.png",
-                    help="also write a picture of the layout (default doc/delay_line_layout.png)")
-    args = ap.parse_args()
+    args = script_parser(__doc__, "build/gds/delay_line.gds", "delay_line_layout.png").parse_args()
     in_scratch("delay_line-", build, args.out, args.png)
 
 

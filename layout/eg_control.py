@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Event generator control layout"""
 
-import argparse
 import math
 import os
 import random
@@ -10,8 +9,9 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from eventgen import (  # noqa: E402
-    METAL1, METAL2, NWELL, PSD, M1_PIN, M1_TEXT,
-    Drawing, Geo, in_scratch, label, load_kit, m3, m4, poly_contact, save, via1, via2, via3,
+    METAL1, METAL2, NWELL, PSD,
+    Drawing, Geo, in_scratch, label, landing, load_kit, m3, m4, poly_contact, power_pins,
+    rail_tie, save, script_parser, via1, via2, via3,
 )
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -65,57 +65,51 @@ def read_subckts(path):
 
 
 class Device:
-    """One MOS of a gate instance, with the control's net names."""
+    """One MOS of a gate instance, with the block's net names, in as many
+    fingers as its row's widest finger (nMOS, pMOS) needs."""
 
-    def __init__(self, words, nets):
+    def __init__(self, words, nets, fingers=(N_FINGER, P_FINGER), instance=None):
+        self.instance = instance
+        self.name = words[0]
         self.drain, self.gate, self.source = (nets[w] for w in words[1:4])
-        model = words[5]
-        self.kind = "pmos" if "pmos" in model else "nmos"
+        self.kind = "pmos" if "pmos" in words[5] else "nmos"
         sizes = dict(w.split("=") for w in words[6:] if "=" in w)
         self.w = float(sizes["w"].rstrip("u"))
         self.l = float(sizes["l"].rstrip("u"))
-        finger = N_FINGER if self.kind == "nmos" else P_FINGER
+        finger = fingers[0] if self.kind == "nmos" else fingers[1]
         self.ng = 1
         while self.w / self.ng > finger + 1e-9:
             self.ng += 1
 
 
+def expand(lines, gates, joiner=".", fingers=(N_FINGER, P_FINGER)):
+    """Gate instances and bare devices of some subcircuit lines, in their
+    order, each a name, its type and its devices. A net inside an instance
+    is named instance, joiner, net. Instances of other subcircuits are left
+    to the caller."""
+    found = []
+    for words in lines:
+        name, kind = words[0], words[-1]
+        if kind in gates:
+            inner, devices = gates[kind]
+            nets = dict(zip(inner, words[1:-1]))
+            for device in devices:
+                for w in device[1:5]:
+                    nets.setdefault(w, name + joiner + w)
+            found.append((name, kind, [Device(device, nets, fingers, name) for device in devices]))
+        elif "=" in kind:
+            nets = {w: w for w in words[1:5]}
+            found.append((name, words[5], [Device(words, nets, fingers, name)]))
+    return found
+
+
 def control_netlist():
     """Gate instances of eg_control in netlist order, each a name, its type and its devices."""
     gates = read_subckts(os.path.join(ROOT, "ip", "gates.sp"))
-    top = read_subckts(os.path.join(ROOT, "ip", "eg_control.sp"))[CELL]
-    if top[0] != PORTS:
-        raise SystemExit("eg_control ports in ip/eg_control.sp are %s" % " ".join(top[0]))
-    instances = []
-    for words in top[1]:
-        kind = words[-1]
-        ports, devices = gates[kind]
-        nets = dict(zip(ports, words[1:-1]))
-        for device in devices:
-            for w in device[1:5]:
-                nets.setdefault(w, "%s_%s" % (words[0], w))
-        instances.append((words[0], kind, [Device(device, nets) for device in devices]))
-    return instances
-
-
-class Control(Drawing):
-    """The top cell and one subcell per gate instance, drawn in the
-    coordinates of the row at hand."""
-
-    def __init__(self, pya):
-        self.pya = pya
-        self.layout = pya.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell(CELL)
-        self.root = self.top
-        self.cells = {}
-        self.trans = pya.DTrans()
-
-    def xf(self):
-        return self.trans
-
-    def global_y(self, y):
-        return (self.trans * self.pya.DPoint(0.0, y)).y
+    ports, lines = read_subckts(os.path.join(ROOT, "ip", "eg_control.sp"))[CELL]
+    if ports != PORTS:
+        raise SystemExit("eg_control ports in ip/eg_control.sp are %s" % " ".join(ports))
+    return expand(lines, gates, joiner="_")
 
 
 class Placed:
@@ -250,8 +244,9 @@ class Floor:
             column += 1
 
 
-def local_nets(instances):
-    """Nets on exactly two strips and no gate, which a shared strip joins without wire."""
+def local_nets(instances, keep):
+    """Nets on exactly two strips and no gate, which a shared strip joins
+    without wire, other than the rails and the nets in keep."""
     strips, gates = {}, set()
     for _, _, devices in instances:
         for device in devices:
@@ -259,12 +254,13 @@ def local_nets(instances):
                 strips[net] = strips.get(net, 0) + (device.ng + 1) // 2 + (device.ng % 2 == 0)
             gates.add(device.gate)
     return {net for net, count in strips.items()
-            if count == 2 and net not in gates and net not in PORTS}
+            if count == 2 and net not in gates and net not in keep and net not in RAILS}
 
 
-def plan(instances):
-    """Columns of every device of one row, gate by gate, and each gate's devices."""
-    floor = Floor(local_nets(instances))
+def plan(instances, keep=PORTS):
+    """Columns of every device of one row, gate by gate, and each gate's
+    devices. keep lists the nets that must reach Metal2."""
+    floor = Floor(local_nets(instances, keep))
     groups = []
     for name, kind, devices in instances:
         start = len(floor.placed)
@@ -479,23 +475,15 @@ def draw_device(d, rows, row, placed):
     # connect the strips
     for i, net in enumerate(placed.nets):
         s, b, t = geo.strips[i]
-        x, b, t = s + u, b + y0, t + y0
+        strip = (s + u, b + y0, t + y0)
         if net in RAILS:
-            if row == "n":
-                d.box(METAL1, x - 0.08, rows.rail_top - 0.1, x + 0.08, b + 0.1)
-            else:
-                d.box(METAL1, x - 0.08, t - 0.1, x + 0.08, rows.vdd_rail + 0.1)
+            rail_tie(d, row, strip, rows.rail_top, rows.vdd_rail)
             continue
-        short = t - b < 0.6
-        if short:
-            y = (b + t) / 2
-            d.box(METAL1, x - 0.105, y - 0.225, x + 0.105, y + 0.225)
-        else:
-            y = t - 0.145 if row == "n" else b + 0.145
+        y = landing(d, row, strip)
         if i in placed.local:
             continue
-        via1(d, x, y)
-        pins[placed.base + i] = (x, y)
+        via1(d, strip[0], y)
+        pins[placed.base + i] = (strip[0], y)
 
     # contact the gate
     x = x_of(placed.gate_column)
@@ -527,25 +515,47 @@ def m2(d, x, y0, y1, width=WIRE):
     d.box(METAL2, x - width / 2, min(y0, y1) - 0.145, x + width / 2, max(y0, y1) + 0.145)
 
 
-def channel(d, rows, floor, pins, track, labelled):
-    """Metal2 columns of one row through their pins and tracks, and the port labels."""
+def channel(d, rows, floor, pins, wanted, reach=(), labelled=None):
+    """Metal3 tracks of one row's wanted spans, and Metal2 columns through
+    their pins, their tracks and the (column, y) points in reach, with a
+    Via2 at each. A rail-tied column goes straight to its rail. Given the
+    set of ports labelled so far, the first column of each other port gets
+    its label. Returns the track of every net and the Metal2 span of every
+    column."""
+    track = tracks(floor, wanted, rows, pins)
+    for net, i in track.items():
+        lo, hi = wanted[net]
+        m3(d, rows.track[i], x_of(lo), x_of(hi))
+    extra = {}
+    for column, y in reach:
+        extra.setdefault(column, []).append(y)
+    spans = {}
     for column in sorted(set(floor.parts["n"]) | set(floor.parts["p"])):
         there = [(row, floor.parts[row][column]) for row in ("n", "p") if column in floor.parts[row]]
         net = there[0][1]
         x = x_of(column)
         ys = [pins[row][column][1] for row, _ in there]
-        if net in track:
+        if net in RAILS:
+            ys.append(rows.ntap + 0.5 if net == "vdd" else rows.rail_top / 2)
+            via1(d, x, ys[-1])
+        elif net in track:
             ys.append(rows.track[track[net]])
             via2(d, x, ys[-1])
+        for y in extra.get(column, []):
+            ys.append(y)
+            via2(d, x, y)
+
         # stretch a short column to the minimum Metal2 area (M2.d)
         low, high = min(ys), max(ys)
         if high - low < 0.40:
             middle = round((low + high) / 2, 2)
             low, high = middle - 0.20, middle + 0.20
         m2(d, x, low, high)
-        if net in PORTS and net not in labelled:
+        spans[column] = (low, high)
+        if labelled is not None and net in PORTS and net not in labelled:
             label(d, net, x, round((low + high) / 2, 2))
             labelled.add(net)
+    return track, spans
 
 
 # Floor plan, in um. Rows are stacked from y = 0, each with the vss rail on a
@@ -561,7 +571,7 @@ def channel(d, rows, floor, pins, track, labelled):
 # gate column, and series devices of equal width share a strip.
 def build(out, folds, png=None):
     pya = load_kit()
-    d = Control(pya)
+    d = Drawing(pya, CELL)
     folded = fold(control_netlist(), folds)
     rows_spans = [spans_of(floor) for floor, _ in folded]
     riser = risers(rows_spans)
@@ -596,14 +606,10 @@ def build(out, folds, png=None):
             for row, device in placed:
                 pins[row].update(draw_device(d, rows, row, device))
             d.top = d.root
-            d.root.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans()))
+            d.place(cell, 0.0)
 
         # route the columns and tracks
-        track = tracks(floor, wanted, rows, pins)
-        channel(d, rows, floor, pins, track, labelled)
-        for net, i in track.items():
-            lo, hi = wanted[net]
-            m3(d, rows.track[i], x_of(lo), x_of(hi))
+        track, _ = channel(d, rows, floor, pins, wanted, labelled=labelled)
         stacked.append((rows, {net: d.global_y(rows.track[i]) for net, i in track.items()}))
     d.trans = pya.DTrans()
 
@@ -618,11 +624,7 @@ def build(out, folds, png=None):
     # strap the rails and label the power ports
     for name, x in (("vss", X_VSS), ("vdd", X_VDD)):
         m2(d, x, min(rails_y[name]) - 0.25, max(rails_y[name]) + 0.25, width=0.30)
-    first = stacked[0][0]
-    d.text(M1_TEXT, "vss", 0.3, RAIL_TOP / 2)
-    d.box(M1_PIN, 0.0, 0.05, 0.6, RAIL_TOP - 0.05)
-    d.text(M1_TEXT, "vdd", 0.4, first.ntap + 0.5)
-    d.box(M1_PIN, 0.1, first.ntap + 0.1, 0.7, first.ntap + 0.9)
+    power_pins(d, (0.3, RAIL_TOP / 2), (0.4, stacked[0][0].ntap + 0.5))
     missing = [net for net in PORTS if net not in RAILS and net not in labelled]
     if missing:
         raise SystemExit("ports with no Metal2: %s" % " ".join(missing))
@@ -632,10 +634,8 @@ def build(out, folds, png=None):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--out", default="build/gds/eg_control.gds")
+    ap = script_parser(__doc__, "build/gds/eg_control.gds", "eg_control_layout.png")
     ap.add_argument("--rows", type=int, default=4, help="rows of gates")
-    ap.add_argument("--png", help="also write a picture of the layout here")
     args = ap.parse_args()
     in_scratch("eg_control-", build, args.out, args.rows, args.png)
 

@@ -29,6 +29,11 @@ METAL4, VIA3, METAL5, NWELL = (50, 0), (49, 0), (67, 0), (31, 0)
 PSD = (14, 0)
 TOPMETAL1 = (126, 0)
 M1_TEXT, M1_PIN, M2_TEXT, M2_PIN = (8, 25), (8, 2), (10, 25), (10, 2)
+M4_TEXT, M4_PIN = (50, 25), (50, 2)
+PIN_LAYERS = {1: (M1_TEXT, M1_PIN), 2: (M2_TEXT, M2_PIN), 4: (M4_TEXT, M4_PIN)}
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 
 # widest finger of each row
 N_FINGER = max(PD_W, AX_W, WN_W / WN_NG, WE_W / WE_NG, SQN_W, HN_W, RSN_W, RDN_W)
@@ -53,8 +58,7 @@ WIRE = 0.21               # Metal2 to Metal4 wires
 
 def load_kit():
     """Makes the kit's PCell library SG13_dev importable, and returns pya."""
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                       "ihp-sg13g2", "libs.tech", "klayout", "python")
+    kit = os.path.join(KIT, "libs.tech", "klayout", "python")
     sys.path[:0] = [kit, os.path.join(kit, "pycell4klayout-api", "source", "python")]
     import pya
     import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
@@ -62,7 +66,7 @@ def load_kit():
 
 
 class Drawing:
-    """The top cell, and the transform of the half being drawn."""
+    """The top cell, the cell being drawn and the transform into it."""
 
     def __init__(self, pya, cell="eg_core"):
         self.pya = pya
@@ -71,20 +75,19 @@ class Drawing:
         self.top = self.layout.create_cell(cell)
         self.root = self.top
         self.cells = {}
-        self.mirror = False
+        self.trans = pya.DTrans()
         self.vdd_rail = None
 
-    def xf(self):
-        """Half-local (u, y) to cell coordinates."""
-        return self.pya.DTrans(self.pya.DTrans.M90) if self.mirror else self.pya.DTrans()
+    def global_y(self, y):
+        return (self.trans * self.pya.DPoint(0.0, y)).y
 
     def box(self, layer, u0, y0, u1, y1):
         b = self.pya.DBox(min(u0, u1), min(y0, y1), max(u0, u1), max(y0, y1))
-        self.top.shapes(self.layout.layer(*layer)).insert(b.transformed(self.xf()))
+        self.top.shapes(self.layout.layer(*layer)).insert(b.transformed(self.trans))
 
     def text(self, layer, name, u, y):
         t = self.pya.DText(name, self.pya.DTrans(self.pya.DVector(u, y)))
-        self.top.shapes(self.layout.layer(*layer)).insert(t.transformed(self.xf()))
+        self.top.shapes(self.layout.layer(*layer)).insert(t.transformed(self.trans))
 
     def variant(self, name, params):
         """The kit's PCell with these parameters, made once."""
@@ -95,8 +98,14 @@ class Drawing:
 
     def pcell(self, name, params, u, y):
         """One kit device with its origin at (u, y)."""
-        at = self.xf() * self.pya.DTrans(self.pya.DVector(u, y))
+        at = self.trans * self.pya.DTrans(self.pya.DVector(u, y))
         self.top.insert(self.pya.DCellInstArray(self.variant(name, params).cell_index(), at))
+
+    def place(self, cell, x, y=0.0, mirror=False):
+        """An instance of cell in the top cell at (x, y), mirrored about its own x = 0 if asked."""
+        pya = self.pya
+        at = pya.DTrans(pya.DTrans.M90 if mirror else pya.DTrans.R0, pya.DVector(x, y))
+        self.root.insert(pya.DCellInstArray(cell.cell_index(), at))
 
     def local_boxes(self, cell, layer):
         """Boxes of one layer in a device cell, in um, sorted by x."""
@@ -150,7 +159,7 @@ def m2(d, u, y0, y1):
 
 def m2h(d, y, u0, u1):
     """Horizontal Metal2 jog."""
-    d.box(METAL2, u0 - WIRE / 2, y - WIRE / 2, u1 + WIRE / 2, y + WIRE / 2)
+    d.box(METAL2, min(u0, u1) - WIRE / 2, y - WIRE / 2, max(u0, u1) + WIRE / 2, y + WIRE / 2)
 
 
 def m3(d, y, u0, u1):
@@ -210,34 +219,44 @@ def poly_contact(d, u, y, fingers, row):
     via1(d, u, y)
 
 
+def widen(d, strip):
+    """Metal1 of a short strip (x, bottom, top) made up to the minimum area
+    (M1.d). Returns the strip's middle."""
+    x, b, t = strip
+    c = (b + t) / 2
+    d.box(METAL1, x - 0.105, c - 0.225, x + 0.105, c + 0.225)
+    return c
+
+
+def landing(d, row, strip, end="gate"):
+    """Height of a Via1 on a strip (x, bottom, top), at its gate end or its
+    far end. A short strip is widened and takes the via in its middle."""
+    _, b, t = strip
+    if t - b < 0.6:
+        return widen(d, strip)
+    return t - 0.145 if (end == "gate") == (row == "n") else b + 0.145
+
+
+def rail_tie(d, row, strip, rail_top, vdd_rail):
+    """Metal1 from a strip (x, bottom, top) to the vss rail (nMOS) or the vdd rail (pMOS)."""
+    x, b, t = strip
+    if row == "n":
+        d.box(METAL1, x - 0.08, rail_top - 0.1, x + 0.08, b + 0.1)
+    else:
+        d.box(METAL1, x - 0.08, t - 0.1, x + 0.08, vdd_rail + 0.1)
+
+
 def strip_pin(d, mos, i, end="gate"):
     """Via1 on strip i, at its gate end (or at the far end), on Metal2."""
-    u, b, t = mos.strips[i]
-    if t - b < 0.6:
-        y = (b + t) / 2
-        widen(d, mos, i)
-    elif (end == "gate") == (mos.row == "n"):
-        y = t - 0.145
-    else:
-        y = b + 0.145
+    u = mos.strips[i][0]
+    y = landing(d, mos.row, mos.strips[i], end)
     via1(d, u, y)
     return u, y
 
 
-def widen(d, mos, i):
-    """Metal1 of a short strip made up to the minimum area (M1.d)."""
-    u, b, t = mos.strips[i]
-    c = (b + t) / 2
-    d.box(METAL1, u - 0.105, c - 0.225, u + 0.105, c + 0.225)
-
-
 def to_rail(d, mos, i):
     """Metal1 from strip i to the vss rail (nMOS) or the vdd rail (pMOS)."""
-    u, b, t = mos.strips[i]
-    if mos.row == "n":
-        d.box(METAL1, u - 0.08, RAIL_TOP - 0.1, u + 0.08, b + 0.1)
-    else:
-        d.box(METAL1, u - 0.08, t - 0.1, u + 0.08, d.vdd_rail + 0.1)
+    rail_tie(d, mos.row, mos.strips[i], RAIL_TOP, d.vdd_rail)
 
 
 def drop(d, pin, y):
@@ -247,11 +266,37 @@ def drop(d, pin, y):
     via2(d, u, y)
 
 
-def label(d, name, u, y, pin=True):
-    """A port (or a net name only) on the Metal2 at (u, y)."""
-    d.text(M2_TEXT, name, u, y)
+def label(d, name, u, y, pin=True, metal=2, half=0.105):
+    """A port (or a net name only) on the metal at (u, y)."""
+    text, box = PIN_LAYERS[metal]
+    d.text(text, name, u, y)
     if pin:
-        d.box(M2_PIN, u - 0.105, y - 0.105, u + 0.105, y + 0.105)
+        d.box(box, u - half, y - half, u + half, y + half)
+
+
+def power_pins(d, vss, vdd):
+    """The vss and vdd ports, each text at (x, y) on its Metal1 rail in a pin 0.6 um wide."""
+    for name, (x, y), half in (("vss", vss, 0.2), ("vdd", vdd, 0.4)):
+        d.text(M1_TEXT, name, x, y)
+        d.box(M1_PIN, x - 0.3, y - half, x + 0.3, y + half)
+
+
+def strap(d, x, ys):
+    """A Metal2 strap 0.3 um wide across rails at these heights, with a Via1 on each."""
+    d.box(METAL2, x - 0.15, min(ys) - 0.25, x + 0.15, max(ys) + 0.25)
+    for y in ys:
+        via1(d, x, y)
+
+
+def inset_rails(d, left, right, y, rail_top, ntap, p_bot):
+    """Substrate tap and vss rail at the bottom of a row from y, NWell tap and
+    vdd rail on top, the taps 0.3 um in from the rails' ends."""
+    width = "%gu" % round(right - left - 0.6, 3)
+    d.pcell("ptap1", {"w": width, "l": "0.3u"}, left + 0.3, y + 0.10)
+    d.box(METAL1, left, y, right, y + rail_top)
+    d.pcell("ntap1", {"w": width, "l": "1u"}, left + 0.3, y + ntap)
+    d.box(METAL1, left, y + ntap, right, y + ntap + 1.0)
+    d.box(NWELL, left + 0.06, y + p_bot - 0.31, right - 0.06, y + ntap + 1.24)
 
 
 def rails(d):
@@ -282,7 +327,7 @@ U_TRUNK = G_CAP + 1.40    # bitline trunk from the capacitor's top plate
 def centre(d):
     """The restore NAND on the centre line, the bl and blb columns beside it,
     rs_n, and the crossing of q and qb."""
-    d.mirror = False
+    d.trans = d.pya.DTrans()
     gn = Geo(d, "nmos", RSN_W, RS_L, 1)
     gp = Geo(d, "pmos", RSP_W, RS_L, 1)
     # nMOS rs_n | bl | rsm | blb | vss, rsm on the centre line
@@ -294,7 +339,7 @@ def centre(d):
     to_rail(d, rsn2, 1)
     to_rail(d, rsp1, 0)
     to_rail(d, rsp2, 1)
-    widen(d, rsn1, 1)
+    widen(d, rsn1.strips[1])
     # bl and blb: a Metal2 column each from the nMOS gate to the pMOS gate
     for x, n, p in ((-COL_BL, rsn1, rsp1), (COL_BL, rsn2, rsp2)):
         gate(d, n, [0], x)
@@ -328,7 +373,7 @@ def centre(d):
 
 def half(d, side, cap_y):
     """One half of the cell: side "r" (x = u, blb side) or "l" (x = -u, bl side)."""
-    d.mirror = side == "l"
+    d.trans = d.pya.DTrans(d.pya.DTrans.M90 if side == "l" else d.pya.DTrans.R0)
     net = NETS[side]
     g_rdn = Geo(d, "nmos", RDN_W, RD_L, 1)
     g_rdp = Geo(d, "pmos", RDP_W, RD_L, RDP_NG)
@@ -492,21 +537,6 @@ def half(d, side, cap_y):
     d.box(PSD, 0.0, YP_BOT - 0.30, pre.u1 + 0.30, YP_TOP + 0.30)
 
 
-def picture(pya, gds, path):
-    """A picture of the layout, a few hundred pixels wide."""
-    view = pya.LayoutView()
-    view.load_layout(gds, True)
-    lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech",
-                       "klayout", "tech", "sg13g2.lyp")
-    if os.path.exists(lyp):
-        view.load_layer_props(lyp)
-    view.max_hier()
-    view.zoom_fit()
-    box = view.box()
-    width = 600
-    view.save_image(path, width, int(width * box.height() / box.width()))
-
-
 # Floor plan, in um, x = 0 on the centre line:
 # - bottom, from y = 0: the vss rail on a substrate tap, then the nMOS row,
 #   every gate contacted on top;
@@ -528,14 +558,15 @@ def build(out, png=None):
     centre(d)
     for side in ("r", "l"):
         half(d, side, cap_y)
-    d.mirror = False
+    d.trans = pya.DTrans()
     for x in (G_CAP, -G_CAP - CAP_W):
         d.pcell("cmim", {"w": "%gu" % CAP_W, "l": "%gu" % CAP_L}, x, cap_y)
     save(pya, d.layout, d.top, out, png)
 
 
-def save(pya, layout, top, out, png=None):
-    """Write the layout with top as its only top cell, and print its size."""
+def save(pya, layout, top, out, png=None, width=600, box=None):
+    """Write the layout with top as its only top cell, print its size, and
+    draw its picture (or the part in box) width pixels wide if asked."""
     for cell in layout.top_cells():
         if cell.cell_index() != top.cell_index():
             layout.delete_cell(cell.cell_index())
@@ -543,10 +574,35 @@ def save(pya, layout, top, out, png=None):
     opts = pya.SaveLayoutOptions()
     opts.write_context_info = False
     layout.write(out, opts)
+    size = top.dbbox()
+    print("%s: %.2f x %.2f um, %.0f um2" % (out, size.width(), size.height(), size.area()))
     if png:
-        picture(pya, out, png)
-    box = top.dbbox()
-    print("%s: %.2f x %.2f um, %.0f um2" % (out, box.width(), box.height(), box.area()))
+        picture(pya, out, png, width, box)
+
+
+def picture(pya, gds, path, width, box=None):
+    view = pya.LayoutView()
+    view.load_layout(gds, True)
+    lyp = os.path.join(KIT, "libs.tech", "klayout", "tech", "sg13g2.lyp")
+    if os.path.exists(lyp):
+        view.load_layer_props(lyp)
+    view.max_hier()
+    if box is None:
+        view.zoom_fit()
+        box = view.box()
+    else:
+        view.zoom_box(box)
+    view.save_image(path, width, int(round(width * box.height() / box.width())))
+    print("%s: %d bytes" % (path, os.path.getsize(path)))
+
+
+def script_parser(doc, out, png):
+    """Options of a layout script: the GDS file, and a picture, by default doc/png."""
+    ap = argparse.ArgumentParser(description=doc.splitlines()[0])
+    ap.add_argument("--out", default=out)
+    ap.add_argument("--png", nargs="?", const=os.path.join(ROOT, "doc", png),
+                    help="also write a picture of the layout (default doc/%s)" % png)
+    return ap
 
 
 def in_scratch(prefix, draw, *args):
@@ -565,10 +621,7 @@ def in_scratch(prefix, draw, *args):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--out", default="build/gds/eg_core.gds")
-    ap.add_argument("--png", help="also write a picture of the layout here")
-    args = ap.parse_args()
+    args = script_parser(__doc__, "build/gds/eg_core.gds", "eg_core_layout.png").parse_args()
     in_scratch("eventgen-", build, args.out, args.png)
 
 

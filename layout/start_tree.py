@@ -1,16 +1,16 @@
 #!/usr/bin/env python3
 """Start tree layout"""
 
-import argparse
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from eg_control import read_subckts  # noqa: E402
+from eg_control import expand, read_subckts  # noqa: E402
 from eventgen import (  # noqa: E402
-    METAL1, METAL2, NWELL, PSD, M1_PIN, M1_TEXT, M2_PIN, M2_TEXT,
-    Drawing, Geo, in_scratch, label, load_kit, m3, poly_contact, save, via1, via2,
+    METAL1, METAL2, NWELL, PSD, M2_PIN, M2_TEXT,
+    Drawing, Geo, in_scratch, label, landing, load_kit, m2h, m3, poly_contact, power_pins, rail_tie, save,
+    script_parser, strap, via1, via2,
 )
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -29,6 +29,7 @@ LIFT = 0.55               # second contact row, towards the channel's middle
 P_BOT = P_GATE + 0.45     # bottom of every pMOS Activ
 P_TOP = P_BOT + P_FINGER
 NTAP = P_TOP + 0.70       # NWell tap under the shared vdd rail
+VDD_RAIL = NTAP + 0.03
 ORIGIN = 2 * NTAP + 1.00  # the launch row, mirrored onto the branch row's vdd rail
 LOW, HIGH = N_GATE + 0.40, N_GATE + 0.90   # Metal3 tracks
 STRAP = 8                 # Metal2 columns that join the two vss rails
@@ -79,39 +80,15 @@ TRACKS = {
 }
 
 
-class Device:
-    """One MOS of a gate instance, with the block's net names."""
-
-    def __init__(self, instance, words, nets):
-        self.instance = instance
-        self.name = words[0]
-        self.drain, self.gate, self.source = (nets[w] for w in words[1:4])
-        self.kind = "pmos" if "pmos" in words[5] else "nmos"
-        sizes = dict(w.split("=") for w in words[6:] if "=" in w)
-        self.w = float(sizes["w"].rstrip("u"))
-        self.l = float(sizes["l"].rstrip("u"))
-        finger = N_FINGER if self.kind == "nmos" else P_FINGER
-        self.ng = 1
-        while self.w / self.ng > finger + 1e-9:
-            self.ng += 1
-
-
 def netlist():
     """Every MOS of start_tree by (instance, device), with the block's nets;
     a net inside a gate is named instance.net."""
     gates = read_subckts(os.path.join(ROOT, "ip", "gates.sp"))
-    ports, instances = read_subckts(os.path.join(ROOT, "ip", "start_tree.sp"))[CELL]
+    ports, lines = read_subckts(os.path.join(ROOT, "ip", "start_tree.sp"))[CELL]
     if ports != PORTS:
         raise SystemExit("start_tree ports in ip/start_tree.sp are %s" % " ".join(ports))
-    devices = {}
-    for words in instances:
-        inner, body = gates[words[-1]]
-        nets = dict(zip(inner, words[1:-1]))
-        for line in body:
-            for w in line[1:5]:
-                nets.setdefault(w, "%s.%s" % (words[0], w))
-            devices[(words[0], line[0])] = Device(words[0], line, nets)
-    return devices
+    return {(name, device.name): device
+            for name, _, devices in expand(lines, gates, fingers=(N_FINGER, P_FINGER)) for device in devices}
 
 
 class Placed:
@@ -160,13 +137,6 @@ def local_nets(placed):
 class Tree(Drawing):
     """The top cell, drawn in the coordinates of the row and half at hand."""
 
-    def __init__(self, pya):
-        super().__init__(pya, CELL)
-        self.trans = pya.DTrans()
-
-    def xf(self):
-        return self.trans
-
     def frame(self, row, side=None):
         """Mirror the left half about the centre line and the launch row
         about the shared vdd rail."""
@@ -190,33 +160,27 @@ def draw_device(d, item, local, done):
     pins = []
 
     # connect the strips
+    row = "n" if device.kind == "nmos" else "p"
     for (column, net), (s, b, t) in zip(item.strips(), geo.strips):
-        x, b, t = s + u, b + y0, t + y0
+        strip = (s + u, b + y0, t + y0)
         if net in RAILS:
-            if device.kind == "nmos":
-                d.box(METAL1, x - 0.08, RAIL_TOP - 0.1, x + 0.08, b + 0.1)
-            else:
-                d.box(METAL1, x - 0.08, t - 0.1, x + 0.08, NTAP + 0.13)
+            rail_tie(d, row, strip, RAIL_TOP, VDD_RAIL)
             continue
         key = (item.row, item.side, device.kind, column)
         if net in local or key in done:
             continue
         done.add(key)
-        if t - b < 0.6:
-            y = (b + t) / 2
-            d.box(METAL1, x - 0.105, y - 0.225, x + 0.105, y + 0.225)
-        else:
-            y = t - 0.145 if device.kind == "nmos" else b + 0.145
-        via1(d, x, y)
+        y = landing(d, row, strip)
+        via1(d, strip[0], y)
         pins.append((net, column, y))
 
     # contact the gate
-    if device.kind == "nmos":
+    if row == "n":
         y = N_GATE + LIFT * item.lifted
     else:
         y = P_GATE - LIFT * item.lifted
     fingers = [(f0 + u, f1 + u, fb + y0, ft + y0) for f0, f1, fb, ft in geo.fingers]
-    poly_contact(d, x_of(item.pad), y, fingers, "n" if device.kind == "nmos" else "p")
+    poly_contact(d, x_of(item.pad), y, fingers, row)
     pins.append((device.gate, item.pad, y))
     return pins
 
@@ -229,11 +193,6 @@ def m2(d, x, y0, y1):
         middle = (low + high) / 2
         low, high = middle - 0.20, middle + 0.20
     d.box(METAL2, x - 0.105, low - 0.145, x + 0.105, high + 0.145)
-
-
-def m2h(d, y, x0, x1):
-    """Horizontal Metal2 jog between two pins."""
-    d.box(METAL2, min(x0, x1) - 0.105, y - 0.105, max(x0, x1) + 0.105, y + 0.105)
 
 
 def columns(d, pins, tracks, skip=(), reach=None):
@@ -295,7 +254,7 @@ def pin(d, name, column, y, edge):
 # generator and line_in on the left towards the line.
 def build(out, png=None):
     pya = load_kit()
-    d = Tree(pya)
+    d = Tree(pya, CELL)
     placed = plan()
     local = local_nets(placed)
     done = set()
@@ -342,25 +301,15 @@ def build(out, png=None):
 
     # strap the vss rails and label the power ports
     for column in (-STRAP, STRAP):
-        d.box(METAL2, x_of(column) - 0.15, RAIL_TOP / 2 - 0.25, x_of(column) + 0.15,
-              ORIGIN - RAIL_TOP / 2 + 0.25)
-        via1(d, x_of(column), RAIL_TOP / 2)
-        via1(d, x_of(column), ORIGIN - RAIL_TOP / 2)
-    d.text(M1_TEXT, "vss", 0.0, RAIL_TOP / 2)
-    d.box(M1_PIN, -0.3, 0.05, 0.3, RAIL_TOP - 0.05)
-    d.text(M1_TEXT, "vdd", 0.0, NTAP + 0.5)
-    d.box(M1_PIN, -0.3, NTAP + 0.1, 0.3, NTAP + 0.9)
+        strap(d, x_of(column), (RAIL_TOP / 2, ORIGIN - RAIL_TOP / 2))
+    power_pins(d, (0.0, RAIL_TOP / 2), (0.0, NTAP + 0.5))
 
     # write the layout
     save(pya, d.layout, d.top, out, png)
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--out", default=os.path.join(ROOT, "build", "gds", CELL + ".gds"))
-    ap.add_argument("--png", nargs="?", const=os.path.join(ROOT, "doc", CELL + "_layout.png"),
-                    help="also write a picture of the layout (default doc/start_tree_layout.png)")
-    args = ap.parse_args()
+    args = script_parser(__doc__, os.path.join(ROOT, "build", "gds", CELL + ".gds"), CELL + "_layout.png").parse_args()
     in_scratch("start_tree-", build, args.out, args.png)
 
 

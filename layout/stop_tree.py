@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Stop tree layout"""
 
-import argparse
 import os
 import sys
 
@@ -12,10 +11,10 @@ sys.path.insert(0, HERE)
 import capture_bank  # noqa: E402
 import eg_control  # noqa: E402
 import gen_taps  # noqa: E402
-from eg_control import Device, Floor, Rows, draw_device, m2, read_subckts, x_of  # noqa: E402
+from eg_control import Rows, channel, draw_device, expand, m2, read_subckts, x_of  # noqa: E402
 from eventgen import (  # noqa: E402
-    METAL1, METAL2, METAL4, NWELL, PSD, M1_PIN, M1_TEXT,
-    Drawing, in_scratch, label, load_kit, m3, save, via1, via2, via3,
+    METAL4, PSD,
+    Drawing, in_scratch, inset_rails, label, load_kit, m3, power_pins, save, script_parser, strap, via2, via3,
 )
 
 CELL = "stop_tree"
@@ -23,7 +22,6 @@ PORTS = (["stop", "last", "rst_n", "run", "done"]
          + ["%s%d" % (name, leaf) for leaf in range(gen_taps.LEAVES) for name in ("clk", "clkb")]
          + ["vdd", "vss"])
 RAILS = {"vdd", "vss"}
-M4_TEXT, M4_PIN = (50, 25), (50, 2)
 
 # gate order in each row
 LEAF_ORDER = ["xlc", "xla", "xpn", "xpp", "xlb"]
@@ -44,26 +42,6 @@ GAP = 1.00                # least space between two clusters of a row
 STRAP = (0.60, 1.20)      # vss and vdd straps, in from each end of the rails
 
 
-def expand(lines, nets, prefix, gates):
-    """Gate instances and bare devices of some subcircuit lines, with nets
-    mapped through nets; a net inside an instance is named instance.net."""
-    found = []
-    for words in lines:
-        name = prefix + words[0]
-        kind = words[-1]
-        if kind in gates:
-            inner, devices = gates[kind]
-            local = dict(zip(inner, [nets.get(w, prefix + w) for w in words[1:-1]]))
-            for device in devices:
-                for w in device[1:5]:
-                    local.setdefault(w, "%s.%s" % (name, w))
-            found.append((name, kind, [Device(device, local) for device in devices]))
-        elif "=" in kind:
-            local = {w: nets.get(w, prefix + w) for w in words[1:5]}
-            found.append((name, words[5], [Device(words, local)]))
-    return found
-
-
 def netlist():
     """The block as its templates and their copies.
 
@@ -77,9 +55,9 @@ def netlist():
         raise SystemExit("stop_tree ports in ip/stop_tree.sp are %s" % " ".join(ports))
     leaf_ports, leaf_lines = blocks["stop_leaf"]
     branch_ports, branch_lines = blocks["stop_branch"]
-    leaf = expand(leaf_lines, {p: p for p in leaf_ports}, "", gates)
-    branch = expand(branch_lines, {p: p for p in branch_ports}, "", gates)
-    top = expand(lines, {p: p for p in ports}, "", gates)
+    leaf = expand(leaf_lines, gates)
+    branch = expand(branch_lines, gates)
+    top = expand(lines, gates)
 
     # find each leaf's nets, in the order of its clocks
     leaves, branches = [], []
@@ -99,18 +77,6 @@ def netlist():
     return leaf, branch, top, leaves, branches, leaf_ports
 
 
-def local_nets(instances, keep):
-    """Nets on exactly two strips and no gate, which a shared strip joins without wire."""
-    strips, gate_nets = {}, set()
-    for _, _, devices in instances:
-        for device in devices:
-            for net in (device.drain, device.source):
-                strips[net] = strips.get(net, 0) + (device.ng + 1) // 2 + (device.ng % 2 == 0)
-            gate_nets.add(device.gate)
-    return {net for net, count in strips.items()
-            if count == 2 and net not in gate_nets and net not in keep and net not in RAILS}
-
-
 def ordered(instances, order):
     by_name = {item[0].split(".")[-1]: item for item in instances}
     if sorted(by_name) != sorted(order):
@@ -125,24 +91,7 @@ class Cluster:
     def __init__(self, name, instances, keep):
         self.name = name
         self.instances = instances
-        floor = Floor(local_nets(instances, keep))
-        groups = []
-        for gate, kind, devices in instances:
-            start = len(floor.placed)
-            ns = [d for d in devices if d.kind == "nmos"]
-            ps = [d for d in devices if d.kind == "pmos"]
-            for n in ns:
-                partner = next((p for p in ps if p.gate == n.gate), None)
-                if partner:
-                    ps.remove(partner)
-                    floor.pair(n, partner)
-                else:
-                    floor.alone("n", n)
-            for p in ps:
-                floor.alone("p", p)
-            groups.append((gate, kind, [(row, placed) for row, placed, _, _ in floor.placed[start:]]))
-        self.floor = floor
-        self.groups = groups
+        self.floor, self.groups = eg_control.plan(instances, keep)
         self.cell = None
         self.span = {}
 
@@ -162,62 +111,22 @@ class Cluster:
         return x_of(0) - 0.5, x_of(self.floor.width() - 1) + 0.5
 
     def wanted(self):
-        spans = {}
-        for row in ("n", "p"):
-            for column, net in self.floor.parts[row].items():
-                if net in RAILS:
-                    continue
-                lo, hi = spans.get(net, (column, column))
-                spans[net] = (min(lo, column), max(hi, column))
-        return {net: span for net, span in spans.items() if span[1] > span[0]}
+        spans = eg_control.spans_of(self.floor)
+        return {net: span for net, span in spans.items() if net not in RAILS and span[1] > span[0]}
 
     def draw(self, d, rows, reach=()):
         """The devices, their Metal2 columns and Metal3 tracks. reach lists
-        (column, y) points that a column's Metal2 must also reach, with a
-        Via2 there. Keeps the Metal2 span of every column."""
-        pya = d.pya
+        (column, y) points that a column's Metal2 must also reach. Keeps the
+        Metal2 span of every column."""
         self.cell = d.layout.create_cell("%s_%s" % (CELL, self.name))
         d.top = self.cell
-        d.trans = pya.DTrans()
+        d.trans = d.pya.DTrans()
         pins = {"n": {}, "p": {}}
         for _, _, placed in self.groups:
             for row, item in placed:
                 pins[row].update(draw_device(d, rows, row, item))
-
-        # join the columns of a net on Metal3
-        wanted = self.wanted()
-        track = eg_control.tracks(self.floor, wanted, rows, pins)
-        for net, i in track.items():
-            lo, hi = wanted[net]
-            m3(d, rows.track[i], x_of(lo), x_of(hi))
-
-        # draw the Metal2 columns, rail-tied gates straight to their rail
-        extra = {}
-        for column, y in reach:
-            extra.setdefault(column, []).append(y)
-        parts = self.floor.parts
-        for column in sorted(set(parts["n"]) | set(parts["p"])):
-            there = [(row, parts[row][column]) for row in ("n", "p") if column in parts[row]]
-            net = there[0][1]
-            x = x_of(column)
-            ys = [pins[row][column][1] for row, _ in there]
-            if net in RAILS:
-                ys.append(rows.ntap + 0.5 if net == "vdd" else rows.rail_top / 2)
-                via1(d, x, ys[-1])
-            elif net in track:
-                ys.append(rows.track[track[net]])
-                via2(d, x, ys[-1])
-            for y in extra.get(column, []):
-                ys.append(y)
-                via2(d, x, y)
-            low, high = min(ys), max(ys)
-            if high - low < 0.40:
-                middle = round((low + high) / 2, 2)
-                low, high = middle - 0.20, middle + 0.20
-            m2(d, x, low, high)
-            self.span[column] = (low, high)
+        _, self.span = channel(d, rows, self.floor, pins, self.wanted(), reach)
         d.top = d.root
-        return track
 
 
 def clusters():
@@ -334,27 +243,9 @@ class Plan:
         return pins
 
 
-class Tree(Drawing):
-    """The top cell, and the cell that is being drawn."""
-
-    def __init__(self, pya):
-        super().__init__(pya, CELL)
-        self.trans = pya.DTrans()
-
-    def xf(self):
-        return self.trans
-
-    def place(self, cell, x, y):
-        self.root.insert(self.pya.DCellInstArray(cell.cell_index(), self.pya.DTrans(self.pya.DVector(x, y))))
-
-
 def rails(d, rows, left, right, base):
     """Substrate tap and vss rail at a row's bottom, NWell tap and vdd rail on top."""
-    d.pcell("ptap1", {"w": "%gu" % round(right - left - 0.6, 3), "l": "0.3u"}, left + 0.3, base + 0.10)
-    d.box(METAL1, left, base, right, base + rows.rail_top)
-    d.pcell("ntap1", {"w": "%gu" % round(right - left - 0.6, 3), "l": "1u"}, left + 0.3, base + rows.ntap)
-    d.box(METAL1, left, base + rows.ntap, right, base + rows.ntap + 1.0)
-    d.box(NWELL, left + 0.06, base + rows.p_bot - 0.31, right - 0.06, base + rows.top)
+    inset_rails(d, left, right, base, rows.rail_top, rows.ntap, rows.p_bot)
     d.box(PSD, left + 0.3, base + rows.p_bot - 0.30, right - 0.3, base + rows.p_top + 0.30)
 
 
@@ -381,7 +272,7 @@ def track(d, y, xs):
 # Rails of both rows are strapped together at both ends.
 def build(out, png=None):
     pya = load_kit()
-    d = Tree(pya)
+    d = Drawing(pya, CELL)
     plan = Plan()
     rows = Rows(0)
     rows.track = rows.track[1:-1]
@@ -412,8 +303,7 @@ def build(out, png=None):
     for x in plan.leaf_x:
         d.place(plan.leaf.cell, x, 0.0)
     for name, x in plan.clock_pins():
-        d.text(M4_TEXT, name, x, 0.20)
-        d.box(M4_PIN, x - 0.10, 0.10, x + 0.10, 0.30)
+        label(d, name, x, 0.20, metal=4, half=0.10)
 
     # draw the upper row
     plan.branch.draw(d, rows)
@@ -482,18 +372,12 @@ def build(out, png=None):
     print("top edge pins at x = %s um" % ", ".join(placed))
 
     # strap the rails at both ends and label the power ports
+    vss, vdd = rows.rail_top / 2, rows.ntap + 0.5
     for x in (plan.left + STRAP[0], plan.right - STRAP[0]):
-        d.box(METAL2, x - 0.15, rows.rail_top / 2 - 0.25, x + 0.15, ROW2 + rows.rail_top / 2 + 0.25)
-        via1(d, x, rows.rail_top / 2)
-        via1(d, x, ROW2 + rows.rail_top / 2)
+        strap(d, x, (vss, ROW2 + vss))
     for x in (plan.left + STRAP[1], plan.right - STRAP[1]):
-        d.box(METAL2, x - 0.15, rows.ntap + 0.25, x + 0.15, ROW2 + rows.ntap + 0.75)
-        via1(d, x, rows.ntap + 0.5)
-        via1(d, x, ROW2 + rows.ntap + 0.5)
-    d.text(M1_TEXT, "vss", plan.left + 2.5, rows.rail_top / 2)
-    d.box(M1_PIN, plan.left + 2.2, 0.05, plan.left + 2.8, rows.rail_top - 0.05)
-    d.text(M1_TEXT, "vdd", plan.left + 2.5, rows.ntap + 0.5)
-    d.box(M1_PIN, plan.left + 2.2, rows.ntap + 0.1, plan.left + 2.8, rows.ntap + 0.9)
+        strap(d, x, (vdd, ROW2 + vdd))
+    power_pins(d, (plan.left + 2.5, vss), (plan.left + 2.5, vdd))
 
     # check the balance of the tree
     roots, leaves = plan.root_paths(), plan.leaf_paths()
@@ -504,34 +388,12 @@ def build(out, png=None):
     if max(roots) - min(roots) > 1e-6 or max(leaves) - min(leaves) > 1e-6:
         raise SystemExit("the tree is not balanced")
 
-    # write the layout
-    save(pya, d.layout, d.root, out)
-    if png:
-        picture(pya, out, png)
-
-
-def picture(pya, gds, path):
-    """A picture of the layout, wide enough to show the leaves."""
-    view = pya.LayoutView()
-    view.load_layout(gds, True)
-    lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech",
-                       "klayout", "tech", "sg13g2.lyp")
-    if os.path.exists(lyp):
-        view.load_layer_props(lyp)
-    view.max_hier()
-    box = view.active_cellview().cell.dbbox().enlarged(1.0, 1.0)
-    view.zoom_box(box)
-    width = 2400
-    view.save_image(path, width, int(round(width * box.height() / box.width())))
-    print("%s: %d bytes" % (path, os.path.getsize(path)))
+    # write the layout, its picture wide enough to show the leaves
+    save(pya, d.layout, d.root, out, png, 2400, d.root.dbbox().enlarged(1.0, 1.0))
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--out", default=os.path.join(ROOT, "build", "gds", CELL + ".gds"))
-    ap.add_argument("--png", nargs="?", const=os.path.join(ROOT, "doc", CELL + "_layout.png"),
-                    help="also write a picture of the layout (default doc/stop_tree_layout.png)")
-    args = ap.parse_args()
+    args = script_parser(__doc__, os.path.join(ROOT, "build", "gds", CELL + ".gds"), CELL + "_layout.png").parse_args()
     in_scratch("stop_tree-", build, args.out, args.png)
 
 

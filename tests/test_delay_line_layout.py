@@ -10,25 +10,13 @@ sys.path.insert(0, str(ROOT / "layout"))
 
 import capture_bank  # noqa: E402
 import delay_line  # noqa: E402
-
-
-def subckt(path, name):
-    """Ports and instance lines of one subcircuit, continuations joined."""
-    lines = []
-    for raw in path.read_text().splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        elif raw and not raw.startswith("*"):
-            lines.append(raw)
-    start = next(i for i, line in enumerate(lines) if line.lower().startswith(".subckt " + name + " "))
-    end = next(i for i in range(start, len(lines)) if lines[i].lower().startswith(".ends"))
-    return lines[start].split()[2:], [line.split() for line in lines[start + 1:end]]
+import eg_control  # noqa: E402
 
 
 # ports and placement
 
 def test_ports_and_cells_follow_the_schematic():
-    ports, instances = subckt(ROOT / "ip" / "delay_line.sp", "delay_line")
+    ports, instances = eg_control.read_subckts(ROOT / "ip" / "delay_line.sp")["delay_line"]
     assert delay_line.PORTS == ports
 
     stages = {int(words[0][2:]): words[-1] for words in instances if words[0].startswith("xs")}

@@ -8,14 +8,10 @@ sys.path.insert(0, str(ROOT / "layout"))
 import eg_control  # noqa: E402
 
 
-def subckt_ports(path, name):
-    return eg_control.read_subckts(path)[name][0]
-
-
 # ports
 
 def test_ports_follow_the_schematic():
-    assert eg_control.PORTS == subckt_ports(ROOT / "ip" / "eg_control.sp", "eg_control")
+    assert eg_control.PORTS == eg_control.read_subckts(ROOT / "ip" / "eg_control.sp")["eg_control"][0]
 
 
 # placement

@@ -9,14 +9,10 @@ import eg_control  # noqa: E402
 import start_tree  # noqa: E402
 
 
-def subckt_ports(path, name):
-    return eg_control.read_subckts(path)[name][0]
-
-
 # ports
 
 def test_ports_follow_the_schematic():
-    assert start_tree.PORTS == subckt_ports(ROOT / "ip" / "start_tree.sp", "start_tree")
+    assert start_tree.PORTS == eg_control.read_subckts(ROOT / "ip" / "start_tree.sp")["start_tree"][0]
 
 
 # placement

@@ -11,14 +11,10 @@ import gen_taps  # noqa: E402
 import stop_tree  # noqa: E402
 
 
-def subckt_ports(path, name):
-    return eg_control.read_subckts(path)[name][0]
-
-
 # ports
 
 def test_ports_follow_the_schematic():
-    assert stop_tree.PORTS == subckt_ports(ROOT / "ip" / "stop_tree.sp", "stop_tree")
+    assert stop_tree.PORTS == eg_control.read_subckts(ROOT / "ip" / "stop_tree.sp")["stop_tree"][0]
 
 
 # placement

@@ -396,6 +396,42 @@ With every leaf drawn and extracted (``signoff sim signoff/keeprail.toml convert
 
 Two more levers were tried or weighed and not built. One-times inverters driving each leaf's clk and clkb would save about 0.06 pC, but the extracted stop tree's bench then read a clock gap of 0.80 stage at sf_cold against its 0.3 stage. A binary H-tree for stop_n (the same 101.6 um to every branch through two junctions instead of detours) would save about 0.03 pC. A smaller bitline capacitance is the lever that remains, and it needs finer taps first, because the mean step at fs_hot is already 23.1 mV against the 24 mV kept as margin.
 
+Attempt 7 looked inside the event generator. Its supply was split by group in a copy of the schematic (tt, 1.2 V, one start cycle of ``bench/eventgen.sp``): 1.34 pC went through the precharge into the bitlines, 0.94 pC into the control's 46 gates and 0.19 pC into the rest of the core. The write pulls one bitline to ground and the read takes it down again, so the precharge restores about 1.75 times C_BL times the rail each cycle. In the control, the precharge driver chain (two-, four- and sixteen-times inverters) took 0.20 pC, because the last inverter's own drains weighed as much as the two 8 um gates it drives. The chain became two-, two- and four-times, the data driver two-times and the precharge NOR3 one-times. In the schematic that saved 0.106 pC and made t_eg 1.6 % longer, and the event generator still converted at ss, sf and fs at 0.6 V. Drawn, the control came out 5 to 7 % slower over the transfer table's rails, so the codes at 1.2 V rose from 21 to 23 and the bank spent the saving again (6.047 pJ at tt, ``signoff sim signoff/keeprail.toml convert --corner tt``). The bitline MIMs then went from 20 to 18 um a side. In the schematic 19 um gave 2.6 to 3.2 % less t_eg and 0.117 pC less charge, since the write, restore and handshakes hold most of t_eg. At 18 um the transfer table (``make table``) reads t_eg within 1 % of its last build from 0.65 V up at every corner, 1.6 % longer at ss_cold, 0.6 V and up to 4.4 % longer at ss_cold below 0.6 V, and no code of the table moves by more than one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Build, extracted, tt, 1.2 V
+     - Event generator
+     - Line
+     - Stop tree
+     - Capture bank
+     - Start tree
+     - Energy
+   * - 56112a6 (attempt 6, CI)
+     - 2.79 pC
+     - 0.80 pC
+     - 0.72 pC
+     - 0.62 pC
+     - 0.12 pC
+     - 6.05 pJ
+   * - Control drivers sized to their loads
+     - 2.73 pC
+     - 0.80 pC
+     - 0.72 pC
+     - 0.68 pC
+     - 0.13 pC
+     - 6.05 pJ
+   * - and bitline MIMs 18 um (attempt 7, built)
+     - 2.50 pC
+     - 0.80 pC
+     - 0.72 pC
+     - 0.65 pC
+     - 0.13 pC
+     - 5.74 pJ
+
+Each row is ``signoff sim signoff/keeprail.toml convert --corner tt`` with every block extracted. Attempt 7 meets the 6 pJ of ``energy_1v2``, with codes 47, 35, 31 and 22 at tt.
+
 Drawing the other blocks
 ~~~~~~~~~~~~~~~~~~~~~~~~
 

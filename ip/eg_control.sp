@@ -45,10 +45,13 @@ xrst rst_n rst vdd vss kr_inv
 * Restoring the bitlines as soon as stop rises keeps the read detectors out
 * of their crowbar region while the node holds go high.
 xpq1 wr_n bg_n pq1 vdd vss kr_nand2x2
-xpq2 pq1 rst wl pre_on vdd vss kr_nor3x2
+xpq2 pq1 rst wl pre_on vdd vss kr_nor3
+* The two 8 um precharge gates and their wire take about 25 fF, a fanout
+* of seven for a four-times driver. A sixteen-times one spent as much
+* charge on its own drains as on the load.
 xpb1 pre_on pb1 vdd vss kr_inv2
-xpb2 pb1 pb2 vdd vss kr_inv4
-xpb3 pb2 pre_n vdd vss kr_inv16
+xpb2 pb1 pb2 vdd vss kr_inv2
+xpb3 pb2 pre_n vdd vss kr_inv4
 xpoff pre_n pre_off_n vdd vss kr_inv2
 
 * word line: precharge seen off, and write, read or reset
@@ -80,7 +83,9 @@ xrdyb2 ready_n ready vdd vss kr_inv
 
 * write data, held at 0 until ready
 xdat rbit_n armed dat0 vdd vss kr_nand2
-xdatb1 dat0 dat vdd vss kr_inv4
+* dat changes once a conversion, well ahead of the write, so a two-times
+* driver is enough for its 8 um and 2 um gates.
+xdatb1 dat0 dat vdd vss kr_inv2
 xdatb2 dat datb vdd vss kr_inv4
 
 * read-back latch, set when blb fell and reset when bl fell, during the read

@@ -15,8 +15,10 @@ xpu0 q qb vdd vdd sg13_lv_pmos w=0.15u l=0.50u as=0.051p ad=0.051p ps=0.98u pd=0
 xpu1 qb q vdd vdd sg13_lv_pmos w=0.15u l=0.50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * bitline capacitors, kit MIM
-xcbl bl vss cap_cmim w=20u l=20u
-xcblb blb vss cap_cmim w=20u l=20u
+* 18 um sets t_eg where the tap plan expects it with the control's
+* drivers sized to their loads, about 0.55 pF with the bitline's wire.
+xcbl bl vss cap_cmim w=18u l=18u
+xcblb blb vss cap_cmim w=18u l=18u
 
 * precharge
 * 8 um each: the bitlines still start the read at the rail at every

@@ -11,7 +11,7 @@ import tempfile
 PD_W, PD_L = 2.00, 0.13           # cell pull-downs xpd0, xpd1
 AX_W, AX_L = 2.00, 0.13           # cell access devices xax0, xax1
 PU_W, PU_L = 0.15, 0.50           # cell pull-ups xpu0, xpu1
-CAP_W, CAP_L = 20.0, 20.0         # bitline capacitors xcbl, xcblb (cap_cmim)
+CAP_W, CAP_L = 18.0, 18.0         # bitline capacitors xcbl, xcblb (cap_cmim)
 PRE_W, PRE_L, PRE_NG = 8.0, 0.13, 4       # precharge xpre0, xpre1
 WN_W, WN_L, WN_NG = 8.0, 0.13, 4          # write nMOS on the bitline xwn0, xwn1
 WE_W, WE_L, WE_NG = 8.0, 0.13, 4          # write nMOS on wen xwe0, xwe1

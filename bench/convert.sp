@@ -4,11 +4,12 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * rail set by the node between conversions
-* A priming conversion at 0.6 V, then one each at 0.6, 0.8, 0.9, 1.2 and
-* 1.32 V. The last one only times the stop tree's leaves.
+* One conversion each at 0.6, 0.8, 0.9, 1.2 and 1.32 V. The last one only
+* times the stop tree's leaves. The first conversion after reset reads the
+* same code as those after it (func, every corner), so none is spent priming.
 * The rail moves only after done has fallen, and settles through the
 * source impedance long before the next start.
-brail rail 0 v=(v(k0) + 2*v(k1) + 4*v(k2) < 1.5 ? 0.6 : v(k0) + 2*v(k1) + 4*v(k2) < 2.5 ? 0.8 : v(k0) + 2*v(k1) + 4*v(k2) < 3.5 ? 0.9 : v(k0) + 2*v(k1) + 4*v(k2) < 4.5 ? 1.2 : 1.32) * (time < 10n ? 0 : time < 110n ? (time - 10n) / 100n : 1)
+brail rail 0 v=(v(k0) + 2*v(k1) + 4*v(k2) < 0.5 ? 0.6 : v(k0) + 2*v(k1) + 4*v(k2) < 1.5 ? 0.8 : v(k0) + 2*v(k1) + 4*v(k2) < 2.5 ? 0.9 : v(k0) + 2*v(k1) + 4*v(k2) < 3.5 ? 1.2 : 1.32) * (time < 10n ? 0 : time < 110n ? (time - 10n) / 100n : 1)
 rsrc rail vdd 10
 cdec vdd 0 100p
 vmstart vdd vdd_start 0
@@ -43,13 +44,13 @@ ax1 [q0 q1] q1_next node_xor
 aa1 [q0 q1] carry node_and
 ax2 [carry q2] q2_next node_xor
 ar run_d run_n node_inv
-* six conversions: stop once the count reaches 6 (q2 and q1)
-ana [q1 q2] more node_nand
+* five conversions: stop once the count reaches 5 (q2 and q0)
+ana [q0 q2] more node_nand
 * start one more node clock later, so the count has settled before it is read
 adel2 sdone sdone_late node_late
 asi2 sdone_late sdone_late_n node_inv
 ast [run_d more sdone_late_n] start_q node_and
-afin [q1 q2 sdone_n] fin_d node_and
+afin [q0 q2 sdone_n] fin_d node_and
 .model node_xor d_xor(rise_delay=100p fall_delay=100p)
 .model node_inv d_inverter(rise_delay=100p fall_delay=100p)
 .model node_nand d_nand(rise_delay=100p fall_delay=100p)

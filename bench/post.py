@@ -62,12 +62,12 @@ def convert(folder):
     level = 0.5 * vdd
     released = measure.reset_release(time, measure.signal(waves, "v(rst_n)") - level, 0.0)
     found = measure.conversions(time, start - level, done - level, 0.0, after=released)
-    if len(found) != len(RAILS + EXTRA_RAILS) + 1:
-        raise measure.MeasureError(f"{len(found)} conversions, expected {len(RAILS + EXTRA_RAILS) + 1}")
+    if len(found) != len(RAILS + EXTRA_RAILS):
+        raise measure.MeasureError(f"{len(found)} conversions, expected {len(RAILS + EXTRA_RAILS)}")
     codes = {}
     times = {}
     settle = -float("inf")
-    for rail, conv in zip(RAILS + EXTRA_RAILS, found[1:]):
+    for rail, conv in zip(RAILS + EXTRA_RAILS, found):
         if conv["done_rise"] is None or conv["done_fall"] is None:
             raise measure.MeasureError(f"conversion at {rail} V did not finish")
         when = measure.sample_time(conv)
@@ -94,7 +94,7 @@ def convert(folder):
     print(f"t_conv_1v2_ns = {times[1.2] * 1e9:.4g}")
 
     # one whole start cycle at 1.2 V, up to just before the rail steps to 1.32 V
-    last = found[1 + RAILS.index(1.2)]
+    last = found[RAILS.index(1.2)]
     t0 = last["start"] - 1e-9
     t1 = min(last["done_fall"] + 19e-9, float(time[-1]))
     if abs(measure.value_at(time, vdd, t1) - 1.2) > 0.01:

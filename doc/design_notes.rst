@@ -480,6 +480,12 @@ The clean-clone ``bash .ci/run`` of 56112a6 (empty HOME, ``env -i``) took 56 min
 
 The trim_error row reads as an error rather than a miss in this run: the lock gives its three out_of_reach records as text, and signoff reads each record as a file path. Its entry in ``signoff/pending`` keeps it open.
 
+The model was the largest part of that run's CPU (about 11,200 s of 26,000 s for the rows). It now simulates the event generator, the line and the noise at every other rail (19 of its 37) and splines their delays onto the rest in log time. On the same netlist at tt, 25 C and at ss_cold, -40 C, the full and the splined grids gave the same codes reading 1 at all 37 rails, one code apart reading 0 at one rail, and the same trim, error after trim, reversals and jitter. The event generator's waits are sized from a correction to the delay guess fitted over that CI run's 555 points, so no point at -40 C or at ss runs twice any more. A point then takes 370 to 430 s of CPU instead of 600 to 1140 s (``signoff sim signoff/keeprail.toml model`` at tt, 25 C and ss_cold, -40 C).
+
+convert no longer spends a conversion priming the circuit. In func the first conversion after reset reads the same code as the two after it at every corner, with conversion times within 0.1 %, so the five conversions at 0.6, 0.8, 0.9, 1.2 and 1.32 V follow reset directly. At tt it read codes 48, 35, 31, 21 and 19 and 5.69 pJ (``signoff sim signoff/keeprail.toml convert --corner tt``). The transfer table now runs before the block configurations start, so its 80 runs have every core.
+
+``reltol=1e-3`` was tried once more on this build. At tt, convert read codes 49, 36, 33, 23 and 20 and 6.049 pJ in 9 minutes, against 50, 36, 33, 23, 20 and 6.047 pJ in 16 minutes at 1e-4 (before the bitline MIMs were cut). func and convert at ss_cold ran, but both stopped at sf_cold with a time step too small 1.24 us into the run (``signoff sim`` of a copy of ``signoff/keeprail.toml`` with the option changed). The benches stay at 1e-4.
+
 Crossings
 ~~~~~~~~~
 

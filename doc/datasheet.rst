@@ -1,9 +1,9 @@
 keeprail datasheet
 ==================
 
-keeprail is a supply monitor for IHP SG13G2 that needs no reference. It turns the rail of an energy-harvesting sensor node (0.6 to 1.32 V, -40 to 85 C) into a thermometer code and, through its encoder, into a trimmed 7-bit code. A start edge launches a self-timed 6T cell and an sg13_lv inverter line together. The cell's read discharges a 0.6 pF bitline through its access and pull-down stack, and when it completes, a bank of 64 latches records how far the start edge has run down the line. The stack slows faster than the line's stages as the rail falls, so the code falls as the rail rises. Every block runs from the monitored rail, and there is no bandgap, comparator or bias current.
+keeprail is a supply monitor for IHP SG13G2 that needs no reference. It turns the rail of an energy-harvesting sensor node (0.6 to 1.32 V, -40 to 85 C) into a thermometer code and, through its encoder, into a trimmed 7-bit code. A start edge launches a self-timed 6T cell and an sg13_lv inverter line together. The cell's read discharges a 0.55 pF bitline (an 18 um MIM and its wire) through its access and pull-down stack, and when it completes, a bank of 64 latches records how far the start edge has run down the line. The stack slows faster than the line's stages as the rail falls, so the code falls as the rail rises. Every block runs from the monitored rail, and there is no bandgap, comparator or bias current.
 
-Each figure below names the run that made it and whether it comes from the model, from the schematic or from extracted layouts. "All extracted" means that the event generator's core and control, the start tree, the line, the stop tree and the capture bank were all simulated from their drawn layouts, and only the kit's own cells in the testbenches from their netlists. "CI run" is the clean-clone ``.ci/run`` of revision 56112a6, whose ``signoff run signoff/keeprail.toml`` ran every bench at the five corners named in each table. Its model stopped at one point (ss_cold, -40 C, 0.86 V), where the read ended 4 ps inside its window; the model now runs such a point again, and that corner and temperature comes from ``signoff sim signoff/keeprail.toml model --corner ss_cold --at temp=-40`` on d14fa2c.
+Each figure below names the run that made it and whether it comes from the model, from the schematic or from extracted layouts. "All extracted" means that the event generator's core and control, the start tree, the line, the stop tree and the capture bank were all simulated from their drawn layouts, and only the kit's own cells in the testbenches from their netlists. "CI run" is the clean-clone ``.ci/run`` of revision ff0339a, whose ``signoff run signoff/keeprail.toml`` ran every bench at the five corners named in each table.
 
 Block diagram
 -------------
@@ -110,7 +110,7 @@ Conversion protocol
 The protocol is four-phase:
 
 1. Hold rst_n low while the rail ramps and for at least 600 ns after the rail is up. This is one traversal of the line at ss_cold, 0.6 V, so the line is flushed of what power-up left in it.
-2. Raise start at least 150 ns after rst_n has risen, and only while done and valid are both low. The event generator raises its internal ready at most 108 ns after rst_n (ss_cold, 0.6 V, ``signoff run signoff/eventgen.toml``, core and control extracted), and the start tree holds an earlier start until then.
+2. Raise start at least 150 ns after rst_n has risen, and only while done and valid are both low. The event generator raises its internal ready at most 123 ns after rst_n (ss_cold, 0.6 V, ``signoff run signoff/eventgen.toml``, core and control extracted), and the start tree holds an earlier start until then.
 3. done rises when therm has been captured. The encoder registers therm four clocks after done rises (two in its synchroniser and WAIT = 2 more), gives the count and add four clocks (COUNT_WAIT = 4), then registers the code and raises valid, about ten clocks after done.
 4. Lower start once valid has risen. done falls after start has fallen, the event generator has returned to idle and the start edge has left the line up to its halt gate. valid falls after the synchronised done has fallen.
 
@@ -127,18 +127,18 @@ To recover a stalled conversion, hold rst_n low for at least 600 ns. start may s
      - fs_hot
      - Limit
    * - 0.6 V
-     - 106.2 ns
-     - 458.7 ns
-     - 40.6 ns
-     - 187.4 ns
-     - 75.6 ns
+     - 106.8 ns
+     - 465.7 ns
+     - 40.9 ns
+     - 189.3 ns
+     - 75.9 ns
      - 1000 ns
    * - 1.2 V
-     - 8.1 ns
-     - 10.3 ns
+     - 8.2 ns
+     - 10.4 ns
      - 6.4 ns
      - 8.1 ns
-     - 7.3 ns
+     - 8.3 ns
      - 20 ns
 
 Encoder clock against the rail
@@ -202,21 +202,21 @@ The code is the number of therm bits set. At tt and 25 C (convert, all extracted
      - 0.9 V
      - 1.2 V
    * - Code at tt, 25 C
-     - 47
+     - 48
      - 35
-     - 30
+     - 31
      - 21
    * - Least and largest over the corners
-     - 40 (fs_hot) to 57 (sf_cold)
-     - 32 to 36
-     - 27 to 33
-     - 20 to 21
+     - 40 (fs_hot) to 58 (sf_cold)
+     - 32 to 37
+     - 28 to 33
+     - 20 to 22
 
-Neighbouring rails are at least 3 codes apart at every corner (ss_cold, 0.8 and 0.9 V) and the mean step from 0.6 to 0.9 V is at most 23.1 mV (fs_hot), against limits of 1 code and 30 mV. No bubble was seen at any rail or corner. At 1.32 V the codes are 18 to 19.
+Neighbouring rails are at least 3 codes apart at every corner (ss_cold, 0.8 and 0.9 V) and the mean step from 0.6 to 0.9 V is at most 25.0 mV (fs_hot, 12 codes), against limits of 1 code and 30 mV. No bubble was seen at any rail or corner. At 1.32 V the codes are 18 to 19.
 
 .. image:: code_vs_rail.png
 
-The plot comes from the model at 25 C, in 20 mV steps (the model bench at the five corners and -40, 25 and 85 C, all extracted, CI run; ``make plots`` runs the same bench and draws the plots). The model reads within 2 codes of the whole circuit at 0.8 V at every corner (``agree``: 0 at tt, 1 at ss_cold and sf_cold, 2 at ff_hot and fs_hot). It takes the drawn wire on the line's nodes and the bank's clock pair from the extraction, and leaves out the capture latch's setup time.
+The plot comes from the model at 25 C, in 20 mV steps, with the blocks simulated every 40 mV and their delays splined between (the model bench at the five corners and -40, 25 and 85 C, all extracted, CI run; ``make plots`` runs the same bench and draws the plots). The model reads within 2 codes of the whole circuit at 0.8 V at every corner (``agree``: 0 at tt and sf_cold, 1 at ss_cold, 2 at ff_hot and fs_hot). It takes the drawn wire on the line's nodes and the bank's clock pair from the extraction, and leaves out the capture latch's setup time.
 
 Error after trim
 ----------------
@@ -232,32 +232,32 @@ The code is decoded to a rail through the typical transfer (tt, 25 C, ``model/de
      - 25 C
      - 85 C
    * - tt
-     - -1
-     - 63 mV
-     - 42 mV
-     - 127 mV
+     - 0
+     - 88 mV
+     - 12 mV
+     - 102 mV
    * - ss_cold
      - +1
-     - 56 mV
-     - 26 mV
-     - 93 mV
+     - 60 mV
+     - 33 mV
+     - 106 mV
    * - ff_hot
      - 0
-     - 103 mV
-     - 22 mV
-     - 93 mV
+     - 95 mV
+     - 24 mV
+     - 96 mV
    * - sf_cold
      - +1
-     - 110 mV
-     - 36 mV
+     - 106 mV
+     - 33 mV
      - 93 mV
    * - fs_hot
-     - -1
-     - 83 mV
-     - 46 mV
-     - 127 mV
+     - 0
+     - 96 mV
+     - 33 mV
+     - 90 mV
 
-The worst is 127 mV at tt and fs_hot, 85 C, against the specification's 60 mV. At 25 C the error stays within 46 mV at every corner, and the rest comes from temperature. Above 0.9 V a code is about 40 mV of rail at tt, so a trim one code off its best costs up to that much, which is what the 42 mV at tt, 25 C is. The model's code is monotonic in 20 mV steps from 0.6 to 1.32 V at every corner and temperature (0 reversals).
+The worst is 106 mV at sf_cold, -40 C and ss_cold, 85 C, against the specification's 60 mV. At 25 C the error stays within 33 mV at every corner, and the rest comes from temperature. Above 0.9 V a code is about 40 mV of rail at tt, so a trim one code off its best costs up to that much. The model's code is monotonic in 20 mV steps from 0.6 to 1.32 V at every corner and temperature (0 reversals).
 
 .. image:: error_after_trim.png
 
@@ -275,11 +275,11 @@ Other figures
      - Run and source
    * - Energy per conversion at 1.2 V
      - at most 6 pJ
-     - 6.05 pJ at tt (6.01 to 6.17 pJ over the corners); missed
-     - convert, all extracted, CI run. A start cycle draws 2.79 pC in the event generator, 0.80 pC in the line, 0.72 pC in the stop tree, 0.62 pC in the capture bank and 0.12 pC in the start tree. Before the line halted after capture and the stop tree was regrouped it drew 2.83, 1.56, 0.88, 0.50 and 0.10 pC (7.01 pJ, with only the event generator drawn). With the start tree, line, stop tree and bank schematic it is 5.70 pJ.
+     - 5.69 pJ at tt (5.68 to 5.77 pJ over the corners)
+     - convert, all extracted, CI run. A start cycle draws 2.48 pC in the event generator, 0.80 pC in the line, 0.72 pC in the stop tree, 0.63 pC in the capture bank and 0.13 pC in the start tree. Before the control's drivers were sized to their loads and the bitline MIMs cut from 20 to 18 um it drew 2.79, 0.80, 0.72, 0.62 and 0.12 pC (6.05 pJ, CI run of 56112a6), and before the line halted after capture and the stop tree was regrouped 2.83, 1.56, 0.88, 0.50 and 0.10 pC (7.01 pJ, with only the event generator drawn).
    * - Idle current at 1.32 V, 85 C, ff
      - at most 2 uA
-     - 1.26 uA
+     - 1.23 uA
      - idle at ff_hot, all extracted, CI run, current averaged 200 ns after a conversion
    * - Encoder leakage at 1.32 V, 85 C, ff
      - reported
@@ -287,19 +287,19 @@ Other figures
      - idle at ff_hot, CI run: the synthesised encoder alone on the rail and held in reset, current averaged 110 to 310 ns after the rail settled (8.845 uA)
    * - Sigma of the rail read at 0.6 V before trim
      - at most 45 mV
-     - 12.7 mV (the samples read 604 to 610 mV at 0.6 V through the transfer table of the drawn blocks)
+     - 15.7 mV (the samples read 571 to 637 mV at 0.6 V through the transfer table of the drawn blocks)
      - mismatch, 30 fixed-seed samples of the event generator and a line segment at tt, all extracted, CI run
    * - Edge jitter, an estimate
      - reported
-     - 112 ps at tt, 25 C; at most 290 ps (ss, -40 C), CI run and the rerun at ss_cold, -40 C
+     - 112 ps at tt, 25 C; at most 290 ps (ss, -40 C), CI run
      - Model: output noise over slope from .noise of one line stage and of the read, summed over the stages passed. It is not a transient noise run and is likely high, because a stage held at its switching point integrates its full noise.
    * - Code difference between the two data states
      - 2 % of t_eg
-     - 0.08 % at tt, 0.6 V and at most 0.17 % over the corners; 0.29 % in the model at tt, 25 C
+     - 0.30 % at tt, 0.6 V and at most 0.39 % over the corners; 0.26 % in the model at tt, 25 C
      - ``signoff run signoff/eventgen.toml`` in the CI run, core and control extracted; model at every corner and temperature
    * - Area
      - 
-     - Event generator core 1549 um\ :sup:`2`, control 1123 um\ :sup:`2`, start tree 215 um\ :sup:`2`, line 4695 um\ :sup:`2`, stop tree 4430 um\ :sup:`2`, capture bank 1590 um\ :sup:`2`. Encoder 18,100 um\ :sup:`2` of cells in a 66,000 um\ :sup:`2` block at 35 % utilisation.
+     - Event generator core 1462 um\ :sup:`2`, control 1175 um\ :sup:`2`, start tree 215 um\ :sup:`2`, line 4695 um\ :sup:`2`, stop tree 4430 um\ :sup:`2`, capture bank 1590 um\ :sup:`2`. Encoder 18,100 um\ :sup:`2` of cells in a 66,000 um\ :sup:`2` block at 35 % utilisation.
      - The layout scripts in ``layout/`` and their block configurations; ``bash flow/run.sh``.
 
 
@@ -317,11 +317,11 @@ Every analog block is drawn with the kit's PCells, placed one at a time by a sho
      - Rows on the block alone
    * - Event generator core
      - ``layout/eventgen.py``, ``signoff/eventgen.toml``
-     - 43.2 x 35.9 um (1549 um\ :sup:`2`)
+     - 43.2 x 33.9 um (1462 um\ :sup:`2`)
      - three conversions with 0 errors and a data skew of at most 0.17 % at 0.6 V, every corner
    * - Event generator control
      - ``layout/eg_control.py``, ``signoff/eventgen.toml``
-     - 43.9 x 25.6 um (1123 um\ :sup:`2`), 196 MOS
+     - 45.9 x 25.6 um (1175 um\ :sup:`2`), 196 MOS
      - with the core
    * - Start tree
      - ``layout/start_tree.py``, ``signoff/start_tree.toml``

@@ -432,6 +432,8 @@ Attempt 7 looked inside the event generator. Its supply was split by group in a 
 
 Each row is ``signoff sim signoff/keeprail.toml convert --corner tt`` with every block extracted. Attempt 7 meets the 6 pJ of ``energy_1v2``, with codes 47, 35, 31 and 22 at tt.
 
+In the clean-clone ``.ci/run`` of ff0339a, with convert starting from reset, the energy was 5.69 pJ at tt and 5.68 to 5.77 pJ over the corners, and ``energy_1v2`` is met. Two figures moved the wrong way. The mean step at fs_hot rose from 23.1 to 25.0 mV, because its code at 0.9 V rose by one while the one at 0.6 V, among the taps two stages apart, did not; it stays within the 30 mV limit but over the 24 mV kept as margin, and finer taps past stage 61 would restore it (review finding D8). The sigma of the rail read at 0.6 V rose from 12.7 to 15.7 mV (limit 45 mV), and the read now ends at 0.10 vdd at ss_cold, 0.6 V, against 0.12 before, since the smaller bitline swings further in the detector's delay.
+
 Drawing the other blocks
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -477,6 +479,8 @@ Release runs and CI time
 ``signoff run signoff/BLOCK.toml --release`` on d14fa2c gave SIGNOFF PASS for each of the five block configurations (event generator, start tree, delay line, stop tree and capture bank), with the planted faults of the event generator and the line caught. The release run of ``signoff/keeprail.toml`` was not made: its plain run already fails the release bar, because ``energy_1v2`` is open at 6.05 pJ and ``read-trip`` and ``brown-out-mode`` are open project rows.
 
 The clean-clone ``bash .ci/run`` of 56112a6 (empty HOME, ``env -i``) took 56 minutes (3365 s), against the 45 minutes aimed at. Its whole-circuit rows took 2880 s, the five block configurations ran beside them and all ended in SIGNOFF PASS, and the faults took 171 s. It exited 1: the model stopped at ss_cold, -40 C, 0.86 V, where the read ended 4 ps inside its window, and that error is not in ``signoff/pending``. The model now runs such a point again with longer windows (d14fa2c); at ss_cold, -40 C that reran 36 of 38 event generator points, because the delay guess there is about 1.5 times short since the drivers were halved. The run time grew from the 43 to 55 minutes of the last revision because every whole-circuit bench now simulates six extracted blocks with their coupling capacitors, and the line carries 68 dummy stages. func still runs twice at tt, 0.8 V, once for each of the two function rows.
+
+The clean-clone ``bash .ci/run`` of ff0339a (empty HOME, ``env -i``) took 42.6 minutes (2554 s) and exited 0. The transfer table took 148 s with every core, the rows of ``signoff/keeprail.toml`` 2273 s, its two faults 85 s, and the five block configurations, started after the table, ended beside keeprail, each in SIGNOFF PASS. keeprail ended in SIGNOFF OPEN with 20 of 21 rows met: only ``trim_error`` is open, at 106 mV (sf_cold, -40 C). The model's 15 points took 311 to 383 s of CPU each, and one point ran twice. func took 594 to 700 s a run and convert 634 to 802 s.
 
 The trim_error row reads as an error rather than a miss in this run: the lock gives its three out_of_reach records as text, and signoff reads each record as a file path. Its entry in ``signoff/pending`` keeps it open.
 

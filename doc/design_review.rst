@@ -228,8 +228,8 @@ A clean clone of 0d8ed15 ran ``bash .ci/run`` green in 55 minutes with 17 of 19 
      - CI over its time
      - 55 minutes on a clean clone. func runs twice at tt, 0.8 V, and the model took about 8100 s of CPU.
      - moderate
-     - The drawn blocks sign off in the background beside the transfer table and keeprail. func's second run at tt, 0.8 V comes from how signoff schedules ``function_tt`` and ``function_corners``, and was not removed. Not met: with every block extracted the clean-clone run of 56112a6 took 56 minutes.
-     - The clean-clone ``bash .ci/run`` recorded in the design notes (*not yet covered*: over its time).
+     - The model simulates its blocks at every other rail and splines their delays between, and sizes the event generator's windows from a fit to the last CI run, so no point runs twice (370 to 430 s of CPU a point instead of 600 to 1140 s). convert starts from reset without a priming conversion. The transfer table runs before the drawn blocks sign off in the background. func's second run at tt, 0.8 V comes from how signoff schedules ``function_tt`` and ``function_corners``, and was not removed. ``reltol=1e-3`` was tried again and stopped at sf_cold. The clean-clone run of ff0339a took 43 minutes, with every block extracted.
+     - The clean-clone ``bash .ci/run`` recorded in the design notes.
    * - D4
      - Mismatch decode from the schematic table
      - Count 62 at tt, 0.6 V in the table against 78 in the extracted samples, so the decoded rails sat about 90 mV low. Sigma was not affected.
@@ -254,6 +254,12 @@ A clean clone of 0d8ed15 ran ``bash .ci/run`` green in 55 minutes with 17 of 19 
      - moderate
      - Not tried again, because the energy work left the detector as it was. It stays in ``signoff/pending`` with its three recorded attempts.
      - ``signoff run signoff/eventgen.toml`` prints ``trip_min_vdd``.
+   * - D8
+     - Mean step margin at fs_hot
+     - After the control's drivers were sized to their loads and the bitline MIMs cut to 18 um, convert at fs_hot read codes 40 and 28 at 0.6 and 0.9 V, one higher at 0.9 V than before, so the mean step rose from 23.1 to 25.0 mV against the 24 mV kept as margin (the limit is 30 mV). At fs_hot the 0.6 V code lies among the taps two stages apart, so one code more at 0.9 V costs 2 mV.
+     - minor
+     - Not fixed in this revision. Unit taps up to about stage 73, with taps three stages apart above, would give fs_hot about 18 codes from 0.6 to 0.9 V; it needs the tap plan, the line and bank drawings and the transfer table rebuilt.
+     - convert at every corner (``mean_step``).
 
 Plan review of the release
 --------------------------

@@ -125,36 +125,36 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OP
 
 ## Results
 
-The datasheet (`doc/datasheet.rst`) gives every figure with the run that made it. The summary below comes from the clean-clone `bash .ci/run` of revision 56112a6, with all six parts (event generator core and control, start tree, line, stop tree and capture bank) drawn and extracted, in ngspice 45 with the kit's PSP models. That run's model stopped at one point (ss_cold, -40 C, 0.86 V), where the read ended 4 ps inside its window, so `model_monotonic` and `trim_error` were not measured at that corner and temperature and CI failed; the model now runs such a point again, and the figures of the model below come from the other fourteen corners and temperatures. `bash .ci/run` reruns all of them, and `build/signoff/keeprail/spec/table.md` then holds the full table.
+The datasheet (`doc/datasheet.rst`) gives every figure with the run that made it. The summary below comes from the clean-clone `bash .ci/run` of revision ff0339a (43 minutes, empty HOME), with all six parts (event generator core and control, start tree, line, stop tree and capture bank) drawn and extracted, in ngspice 45 with the kit's PSP models. `build/signoff/keeprail/spec/table.md` holds the full table after `bash .ci/run`.
 
 | Figure | Limit | Where | Value | Status |
 |---|---|---|---|---|
 | func errors (power-up, three conversions) | 0 | tt at 0.6, 0.8 and 1.32 V, every corner at its own rail | 0 | met |
 | Reset inside a conversion, start held high | 0 errors | tt, 0.8 V | 0 | met |
-| Code at 0.6 / 0.8 / 0.9 / 1.2 V | in rail order | tt | 47 / 35 / 30 / 21 | met |
+| Code at 0.6 / 0.8 / 0.9 / 1.2 V | in rail order | tt | 48 / 35 / 31 / 21 | met |
 | Order margin | at least 1 code | every corner | 3 (ss_cold) | met |
-| Mean step 0.6 to 0.9 V | at most 30 mV | every corner | 23.1 mV (fs_hot) | met |
-| Conversion at 0.6 V | at most 1000 ns | every corner | 459 ns (ss_cold) | met |
-| Conversion at 1.2 V | at most 20 ns | every corner | 10.3 ns (ss_cold) | met |
-| Energy at 1.2 V | at most 6 pJ | tt | 6.05 pJ (5.70 pJ with the start tree, line, stop tree and bank schematic) | missed, pending |
-| Leaf skew and clk-clkb gap, 1.32 V | at most 0.3 stage | fs_hot and ff_hot | 0.066 and 0.158 stage | met |
-| Idle current, 1.32 V, 85 C | at most 2 uA | ff_hot | 1.26 uA (encoder leakage 8.85 uA beside it, from its own deck) | met |
-| Sigma before trim, 0.6 V | at most 45 mV | tt, 30 samples | 12.7 mV | met |
+| Mean step 0.6 to 0.9 V | at most 30 mV | every corner | 25.0 mV (fs_hot) | met |
+| Conversion at 0.6 V | at most 1000 ns | every corner | 466 ns (ss_cold) | met |
+| Conversion at 1.2 V | at most 20 ns | every corner | 10.4 ns (ss_cold) | met |
+| Energy at 1.2 V | at most 6 pJ | tt | 5.69 pJ (5.68 to 5.77 pJ over the corners) | met |
+| Leaf skew and clk-clkb gap, 1.32 V | at most 0.3 stage | fs_hot and ff_hot | 0.066 and 0.155 stage | met |
+| Idle current, 1.32 V, 85 C | at most 2 uA | ff_hot | 1.23 uA (encoder leakage 8.85 uA beside it, from its own deck) | met |
+| Sigma before trim, 0.6 V | at most 45 mV | tt, 30 samples | 15.7 mV | met |
 | Blocks alone (`signoff/BLOCK.toml`) | DRC 0, LVS matched, each block's rows | event generator, start tree, line, stop tree, capture bank | SIGNOFF PASS for all five, with the line's and the event generator's planted faults caught | met |
-| Code reversals, 0.6 to 1.32 V | 0 | model, every corner, -40, 25 and 85 C | 0 at the fourteen points measured | met there; not measured at ss_cold, -40 C |
-| Model's data skew of t_eg, 0.6 to 1.32 V | at most 2 % | model, tt, 25 C | 0.29 % | met |
-| Error after trim, 0.6 to 1.0 V | at most 60 mV | model, every corner, -40, 25 and 85 C | 127 mV (tt and fs_hot, 85 C); 42 mV at tt, 25 C | missed, out of reach, pending |
+| Code reversals, 0.6 to 1.32 V | 0 | model, every corner, -40, 25 and 85 C | 0 | met |
+| Model's data skew of t_eg, 0.6 to 1.32 V | at most 2 % | model, tt, 25 C | 0.26 % | met |
+| Error after trim, 0.6 to 1.0 V | at most 60 mV | model, every corner, -40, 25 and 85 C | 106 mV (sf_cold, -40 C); 12 mV at tt, 25 C | missed, out of reach, pending |
 | Model against the circuit at 0.8 V | at most 2 codes | every corner | 2 (ff_hot, fs_hot) | met |
 | Encoder testbench and reset test | 0 errors, 0 unknown outputs | Icarus | 0 and 0 | met |
 | Encoder routing, slack at slow and fast Liberty, 5 % derate | 0, at least 0 ns | OpenROAD flow | 0, 0.36 ns, 0.099 ns (`bash flow/run.sh`) | met |
 
 ### Code against rail
 
-At tt and 25 C, every part extracted (the clean-clone `bash .ci/run` of 56112a6, convert at tt):
+At tt and 25 C, every part extracted (the clean-clone `bash .ci/run` of ff0339a, convert at tt):
 
 | Rail | 0.6 V | 0.8 V | 0.9 V | 1.2 V |
 |---|---|---|---|---|
-| Code | 47 | 35 | 30 | 21 |
+| Code | 48 | 35 | 31 | 21 |
 
 The encoder's code adds the trim to this count. Its clock at 50 MHz is timed from 1.08 V up; below that, the datasheet gives the highest clock at each rail.
 

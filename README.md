@@ -111,7 +111,7 @@ To run the whole circuit at the typical corner, converting at 0.6, 0.8, 0.9 and 
 make demo
 ```
 
-The demo runs the convert testbench through `signoff sim` on one core, with every block extracted, and took 17 minutes on a fresh clone of 7fd7e5e (with a CI run sharing the machine). Every 30 s it prints the time so far and the step that the run has reached. At the end it prints a table of rail and code, with the conversion time and the energy where the testbench prints them, followed by signoff's verdict on each row. A figure that misses its limit is marked `missed` and does not stop the demo. The demo exits with 0 when the circuit converted at every rail, and with 1 when the run failed or gave no code at a rail. `python3 bench/demo.py --corner ff_hot` runs it at another corner of `signoff/keeprail.limits.toml`.
+The demo runs the convert testbench through `signoff sim` on one core, with every block extracted, and took 14 minutes on a fresh clone of 0ed1788 (with a release run of `signoff/keeprail.toml` sharing the machine). Every 30 s it prints the time so far and the step that the run has reached. At the end it prints a table of rail and code, with the conversion time and the energy where the testbench prints them, followed by signoff's verdict on each row. A figure that misses its limit is marked `missed` and does not stop the demo. The demo exits with 0 when the circuit converted at every rail, and with 1 when the run failed or gave no code at a rail. `python3 bench/demo.py --corner ff_hot` runs it at another corner of `signoff/keeprail.limits.toml`.
 
 The demo leaves its results in `build/demo`:
 

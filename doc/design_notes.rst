@@ -480,6 +480,8 @@ Release runs and CI time
 
 The clean-clone ``bash .ci/run`` of 56112a6 (empty HOME, ``env -i``) took 56 minutes (3365 s), against the 45 minutes aimed at. Its whole-circuit rows took 2880 s, the five block configurations ran beside them and all ended in SIGNOFF PASS, and the faults took 171 s. It exited 1: the model stopped at ss_cold, -40 C, 0.86 V, where the read ended 4 ps inside its window, and that error is not in ``signoff/pending``. The model now runs such a point again with longer windows (d14fa2c); at ss_cold, -40 C that reran 36 of 38 event generator points, because the delay guess there is about 1.5 times short since the drivers were halved. The run time grew from the 43 to 55 minutes of the last revision because every whole-circuit bench now simulates six extracted blocks with their coupling capacitors, and the line carries 68 dummy stages. func still runs twice at tt, 0.8 V, once for each of the two function rows.
 
+``signoff run signoff/BLOCK.toml --release`` on 0ed1788 gave SIGNOFF PASS again for each of the five block configurations. ``signoff run signoff/keeprail.toml --release`` on the same circuit ended in SIGNOFF FAIL, with 19 of 21 rows passed and both faults caught. ``trim_error`` read as an error, because signoff reads the lock's out_of_reach records as file paths ("there is no file line a, ..."), so the row could not stand at the release as an out-of-reach row. ``idle_current`` gave no value, because that working tree had no encoder netlist (``bash flow/netlist.sh`` writes it, and ``.ci/run`` runs it); ``signoff sim signoff/keeprail.toml idle --corner ff_hot`` after the netlist was written read 1.225 uA, as in the CI run. The run printed nothing about the project rows ``read-trip`` and ``brown-out-mode``. Every other row was met with the figures of the CI run: 5.688 pJ at tt, 25.0 mV mean step at fs_hot and agree within 2 codes.
+
 The clean-clone ``bash .ci/run`` of ff0339a (empty HOME, ``env -i``) took 42.6 minutes (2554 s) and exited 0. The transfer table took 148 s with every core, the rows of ``signoff/keeprail.toml`` 2273 s, its two faults 85 s, and the five block configurations, started after the table, ended beside keeprail, each in SIGNOFF PASS. keeprail ended in SIGNOFF OPEN with 20 of 21 rows met: only ``trim_error`` is open, at 106 mV (sf_cold, -40 C). The model's 15 points took 311 to 383 s of CPU each, and one point ran twice. func took 594 to 700 s a run and convert 634 to 802 s.
 
 The trim_error row reads as an error rather than a miss in this run: the lock gives its three out_of_reach records as text, and signoff reads each record as a file path. Its entry in ``signoff/pending`` keeps it open.

@@ -17,12 +17,6 @@ xn y a vss vss sg13_lv_nmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08
 xp y a vdd vdd sg13_lv_pmos w=1.80u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
 .ends kr_inv4
 
-* inverter, sixteen times the drive
-.subckt kr_inv16 a y vdd vss
-xn y a vss vss sg13_lv_nmos w=4.80u l=0.13u as=1.632p ad=1.632p ps=10.28u pd=10.28u
-xp y a vdd vdd sg13_lv_pmos w=7.20u l=0.13u as=2.448p ad=2.448p ps=15.08u pd=15.08u
-.ends kr_inv16
-
 * two-input nand
 .subckt kr_nand2 a b y vdd vss
 * series nMOS doubled to keep the fall near the inverter's
@@ -142,16 +136,6 @@ xnb y b vss vss sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.8
 xpa m a vdd vdd sg13_lv_pmos w=1.80u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
 xpb y b m vdd sg13_lv_pmos w=1.80u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
 .ends kr_nor2x2
-
-* three-input nor, twice the drive
-.subckt kr_nor3x2 a b c y vdd vss
-xna y a vss vss sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xnb y b vss vss sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xnc y c vss vss sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xpa m1 a vdd vdd sg13_lv_pmos w=2.70u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u
-xpb m2 b m1 vdd sg13_lv_pmos w=2.70u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u
-xpc y c m2 vdd sg13_lv_pmos w=2.70u l=0.13u as=0.918p ad=0.918p ps=6.08u pd=6.08u
-.ends kr_nor3x2
 
 * Muller C-element with reset, stronger set and output
 * Set stacks are doubled and the output inverter tripled for the long drawn

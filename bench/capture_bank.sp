@@ -22,8 +22,8 @@ vpc pass_c 0 pwl(0 0 220n 0 220.5n {vdd} 340n {vdd} 340.5n 0 540n 0 540.5n {vdd}
 * Taps 0 to 63 sit at stages
 * 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42
 * 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58
-* 59 60 61 63 65 67 69 71 73 75 77 79 81 83 85 87
-* 89 91 93 95 97 99 101 104 107 110 113 116 119 122 125 128
+* 59 60 61 63 64 65 66 67 68 69 70 71 72 74 77 80
+* 83 86 89 92 95 98 101 104 107 110 113 116 119 122 125 128
 xt0 tap0 pass_a vdd_cap 0 sg13g2_inv_1
 xt1 tap1 pass_a vdd_cap 0 sg13g2_buf_1
 xt2 tap2 pass_a vdd_cap 0 sg13g2_inv_1
@@ -60,24 +60,24 @@ xt32 tap32 pass_b vdd_cap 0 sg13g2_inv_1
 xt33 tap33 pass_b vdd_cap 0 sg13g2_buf_1
 xt34 tap34 pass_b vdd_cap 0 sg13g2_inv_1
 xt35 tap35 pass_b vdd_cap 0 sg13g2_inv_1
-xt36 tap36 pass_b vdd_cap 0 sg13g2_inv_1
+xt36 tap36 pass_b vdd_cap 0 sg13g2_buf_1
 xt37 tap37 pass_b vdd_cap 0 sg13g2_inv_1
-xt38 tap38 pass_b vdd_cap 0 sg13g2_inv_1
+xt38 tap38 pass_b vdd_cap 0 sg13g2_buf_1
 xt39 tap39 pass_b vdd_cap 0 sg13g2_inv_1
-xt40 tap40 pass_c vdd_cap 0 sg13g2_inv_1
+xt40 tap40 pass_c vdd_cap 0 sg13g2_buf_1
 xt41 tap41 pass_c vdd_cap 0 sg13g2_inv_1
-xt42 tap42 pass_c vdd_cap 0 sg13g2_inv_1
+xt42 tap42 pass_c vdd_cap 0 sg13g2_buf_1
 xt43 tap43 pass_c vdd_cap 0 sg13g2_inv_1
-xt44 tap44 pass_c vdd_cap 0 sg13g2_inv_1
-xt45 tap45 pass_c vdd_cap 0 sg13g2_inv_1
+xt44 tap44 pass_c vdd_cap 0 sg13g2_buf_1
+xt45 tap45 pass_c vdd_cap 0 sg13g2_buf_1
 xt46 tap46 pass_c vdd_cap 0 sg13g2_inv_1
-xt47 tap47 pass_c vdd_cap 0 sg13g2_inv_1
+xt47 tap47 pass_c vdd_cap 0 sg13g2_buf_1
 xt48 tap48 pass_c vdd_cap 0 sg13g2_inv_1
-xt49 tap49 pass_c vdd_cap 0 sg13g2_inv_1
+xt49 tap49 pass_c vdd_cap 0 sg13g2_buf_1
 xt50 tap50 pass_c vdd_cap 0 sg13g2_inv_1
-xt51 tap51 pass_c vdd_cap 0 sg13g2_inv_1
+xt51 tap51 pass_c vdd_cap 0 sg13g2_buf_1
 xt52 tap52 pass_c vdd_cap 0 sg13g2_inv_1
-xt53 tap53 pass_c vdd_cap 0 sg13g2_inv_1
+xt53 tap53 pass_c vdd_cap 0 sg13g2_buf_1
 xt54 tap54 pass_c vdd_cap 0 sg13g2_inv_1
 xt55 tap55 pass_c vdd_cap 0 sg13g2_buf_1
 xt56 tap56 pass_c vdd_cap 0 sg13g2_inv_1

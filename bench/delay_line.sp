@@ -191,13 +191,14 @@ while i < 64
   let i = i + 1
 end
 
-* tap stages, and the run of equal spacing that each tap belongs to
-* (1, 2 or 3 stages apart; 0 for the halt gate's own tap)
+* tap stages, and the run of equally spaced taps that each tap belongs to:
+* 1 every stage from 27 to 61, 2 every stage from 64 to 72, past the halt
+* gate, 3 every third stage from 74 to 128; 0 for the halt gate's own tap
 compose stage values 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52
-+ 53 54 55 56 57 58 59 60 61 63 65 67 69 71 73 75 77 79 81 83 85 87 89 91 93 95 97 99 101 104 107
++ 53 54 55 56 57 58 59 60 61 63 64 65 66 67 68 69 70 71 72 74 77 80 83 86 89 92 95 98 101 104 107
 + 110 113 116 119 122 125 128
-compose spacing values 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 2 2
-+ 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 3 3 3 3 3 3 3 3 3
+compose group values 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 2 2 2
++ 2 2 2 2 2 2 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3
 let odd = stage - 2 * floor(stage / 2)
 
 * fit each run by least squares with one slope and one intercept per
@@ -208,7 +209,7 @@ if missing = 0
     let kc = 0 * stage
     let tc = 0 * stage
     foreach q 0 1
-      let m = (spacing eq $s) * (odd eq $q)
+      let m = (group eq $s) * (odd eq $q)
       let n = mean(m) * length(m)
       if n > 0
         let kc = kc + m * (stage - mean(m * stage) * length(m) / n)
@@ -216,7 +217,7 @@ if missing = 0
       end
     end
     let slope = mean(kc * tc) / mean(kc * kc)
-    let off = vecmax(abs(tc - slope * kc) * (spacing eq $s)) / slope
+    let off = vecmax(abs(tc - slope * kc) * (group eq $s)) / slope
     if off > worst
       let worst = off
     end

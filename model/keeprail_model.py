@@ -25,6 +25,11 @@ RAILS = tuple(round(0.60 + 0.02 * k, 2) for k in range(37))
 # at most 0.09 of a code, about the scatter of the runs themselves, and left
 # the trim, the error after trim and the reversals as they were.
 SIMULATED_RAILS = RAILS[::2]
+# The typical decode also spans 0.52 to 0.58 V, where the typical part reads
+# the codes that slow and cold parts read at 0.6 V, so those codes decode
+# through the typical transfer itself rather than an extended end step.
+DECODE_RAILS = tuple(round(0.52 + 0.02 * k, 2) for k in range(4)) + RAILS
+DECODE_SIMULATED = DECODE_RAILS[::2]
 ERROR_RAILS = tuple(v for v in RAILS if v <= 1.0 + 1e-9)
 TRIM_RAIL = 0.80
 TRIM_TEMP = 25
@@ -293,20 +298,26 @@ def on_rails(results, temp, simulated=SIMULATED_RAILS, rails=RAILS):
         raise ModelError(str(error))
 
 
+def is_typical(setting):
+    return (setting.process, setting.temp) == TYPICAL
+
+
 def run_model(setting):
     temp = setting.temp
-    points = [Point(rail, temp) for rail in SIMULATED_RAILS]
+    rails, simulated = (DECODE_RAILS, DECODE_SIMULATED) if is_typical(setting) else (RAILS, SIMULATED_RAILS)
+    points = [Point(rail, temp) for rail in simulated]
     trim_point = Point(TRIM_RAIL, TRIM_TEMP)
     if trim_point.key not in {p.key for p in points}:
         points.append(trim_point)
     print(f"model: {setting.corner} ({setting.process}), {temp:g} C, {len(RAILS)} rails from "
           f"{RAILS[0]:.2f} to {RAILS[-1]:.2f} V, {len(SIMULATED_RAILS)} of them simulated, "
-          f"trim point {TRIM_RAIL:.2f} V {TRIM_TEMP} C", flush=True)
+          f"trim point {TRIM_RAIL:.2f} V {TRIM_TEMP} C"
+          + (f"; the decode from {rails[0]:.2f} V" if rails != RAILS else ""), flush=True)
     eg, line, noise = simulate(setting, points)
     missing_noise = [p for p in points if p.temp == temp and p.key not in noise]
     if missing_noise:
         raise ModelError(f"no noise result at {missing_noise[0].tag()}")
-    return figures(setting, on_rails(eg, temp), on_rails(line, temp), noise)
+    return figures(setting, on_rails(eg, temp, simulated, rails), on_rails(line, temp, simulated, rails), noise)
 
 
 def figures(setting, eg, line, noise, jitter_rails=SIMULATED_RAILS):
@@ -320,9 +331,10 @@ def figures(setting, eg, line, noise, jitter_rails=SIMULATED_RAILS):
 
     # build or read the typical decode
     drift = None
-    if (setting.process, temp) == TYPICAL:
-        x_mean = [np.mean([here.x[rail, s] for s in STATES]) for rail in RAILS]
-        fresh = typical_decode(RAILS, x_mean)
+    if is_typical(setting):
+        wide = transfer(eg, line, DECODE_RAILS, temp)
+        x_mean = [np.mean([wide.x[rail, s] for s in STATES]) for rail in DECODE_RAILS]
+        fresh = typical_decode(DECODE_RAILS, x_mean)
         (setting.folder / DECODE_NAME).write_text(format_decode(fresh))
         if not DECODE_PATH.is_file():
             raise ModelError(f"{DECODE_PATH} is missing; this run wrote its typical decode to "

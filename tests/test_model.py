@@ -420,6 +420,20 @@ def test_trim_removes_a_code_offset():
     assert error == pytest.approx(0.0, abs=1e-9)
 
 
+def test_typical_decode_spans_the_rails_below_the_range():
+    # the decode's rails hold every rail of the rows, and its simulated rails
+    # hold every simulated rail of the rows, so the spline's knots agree
+    assert set(model.RAILS) <= set(model.DECODE_RAILS)
+    assert set(model.SIMULATED_RAILS) <= set(model.DECODE_SIMULATED)
+    assert model.DECODE_RAILS[0] < model.RAILS[0]
+    assert list(model.DECODE_RAILS) == sorted(set(model.DECODE_RAILS))
+
+
+def test_committed_decode_reaches_below_the_range():
+    table = model.read_decode()
+    assert min(table.values()) < model.RAILS[0]
+
+
 def test_decode_table_round_trip(tmp_path):
     table = linear_table()
     path = tmp_path / "decode.csv"

@@ -3,7 +3,7 @@ keeprail datasheet
 
 keeprail is a supply monitor for IHP SG13G2 that needs no reference. It turns the rail of an energy-harvesting sensor node (0.6 to 1.32 V, -40 to 85 C) into a thermometer code and, through its encoder, into a trimmed 7-bit code. A start edge launches a self-timed 6T cell and an sg13_lv inverter line together. The cell's read discharges a 0.55 pF bitline (an 18 um MIM and its wire) through its access and pull-down stack, and when it completes, a bank of 64 latches records how far the start edge has run down the line. The stack slows faster than the line's stages as the rail falls, so the code falls as the rail rises. Every block runs from the monitored rail, and there is no bandgap, comparator or bias current.
 
-Each figure below names the run that made it and whether it comes from the model, from the schematic or from extracted layouts. "All extracted" means that the event generator's core and control, the start tree, the line, the stop tree and the capture bank were all simulated from their drawn layouts, and only the kit's own cells in the testbenches from their netlists. "CI run" is the clean-clone ``.ci/run`` of revision ff0339a, whose ``signoff run signoff/keeprail.toml`` ran every bench at the five corners named in each table.
+Each figure below names the run that made it and whether it comes from the model, from the schematic or from extracted layouts. "All extracted" means that the event generator's core and control, the start tree, the line, the stop tree and the capture bank were all simulated from their drawn layouts, and only the kit's own cells in the testbenches from their netlists. "CI run" is the clean-clone ``.ci/run`` of revision 00deb16, whose ``signoff run signoff/keeprail.toml`` ran every bench at the five corners named in each table.
 
 Block diagram
 -------------
@@ -34,7 +34,7 @@ Block diagram
                                                                                | encoder |--> code[6:0], valid
                                                                                +---------+
 
-The start tree launches go and line_in together once the event generator has signalled ready after reset. The event generator writes the cell, restores both bitlines and reads the cell back, and its stop marks the end of the read. The line has 130 stages and 64 taps: every stage from 27 to 61 (tap0 to tap34), then each tap about 2.5 % further along the line than the one before, up to tap63 at stage 128. The stop tree turns stop into 8 clock pairs, each closing a group of 8 neighbouring latches, and raises done. Once the bank has closed, it lowers run, which parks the line's stage 63, so at 0.9 V and above the edge stops at stage 62 instead of running the whole line. The encoder (``rtl/keeprail_encoder.sv``) synchronises done, registers therm, removes single bubbles, counts the bits set and adds the trim.
+The start tree launches go and line_in together once the event generator has signalled ready after reset. The event generator writes the cell, restores both bitlines and reads the cell back, and its stop marks the end of the read. The line has 130 stages and 64 taps: every stage from 27 to 72 except the halt stage 62 (tap0 to tap44), then every third stage from 74 to 128 (tap45 to tap63). The stop tree turns stop into 8 clock pairs, each closing a group of 8 neighbouring latches, and raises done. Once the bank has closed, it lowers run, which parks the line's stage 63, so at 0.9 V and above the edge stops at stage 62 instead of running the whole line. The encoder (``rtl/keeprail_encoder.sv``) synchronises done, registers therm, removes single bubbles, counts the bits set and adds the trim.
 
 Pins
 ----
@@ -202,26 +202,26 @@ The code is the number of therm bits set. At tt and 25 C (convert, all extracted
      - 0.9 V
      - 1.2 V
    * - Code at tt, 25 C
-     - 48
+     - 50
      - 35
      - 31
      - 21
    * - Least and largest over the corners
-     - 40 (fs_hot) to 58 (sf_cold)
-     - 32 to 37
+     - 43 (fs_hot) to 59 (sf_cold)
+     - 32 to 38
      - 28 to 33
      - 20 to 22
 
-Neighbouring rails are at least 3 codes apart at every corner (ss_cold, 0.8 and 0.9 V) and the mean step from 0.6 to 0.9 V is at most 25.0 mV (fs_hot, 12 codes), against limits of 1 code and 30 mV. No bubble was seen at any rail or corner. At 1.32 V the codes are 18 to 19.
+Neighbouring rails are at least 3 codes apart at every corner (ss_cold, 0.8 and 0.9 V) and the mean step from 0.6 to 0.9 V is at most 20.0 mV (fs_hot, 15 codes), against limits of 1 code and 30 mV. No bubble was seen at any rail or corner. At 1.32 V the codes are 18 to 19.
 
 .. image:: code_vs_rail.png
 
-The plot comes from the model at 25 C, in 20 mV steps, with the blocks simulated every 40 mV and their delays splined between (the model bench at the five corners and -40, 25 and 85 C, all extracted, CI run; ``make plots`` runs the same bench and draws the plots). The model reads within 2 codes of the whole circuit at 0.8 V at every corner (``agree``: 0 at tt and sf_cold, 1 at ss_cold, 2 at ff_hot and fs_hot). It takes the drawn wire on the line's nodes and the bank's clock pair from the extraction, and leaves out the capture latch's setup time.
+The plot comes from the model at 25 C, in 20 mV steps, with the blocks simulated every 40 mV and their delays splined between (the model bench at the five corners and -40, 25 and 85 C, all extracted, CI run; ``make plots`` runs the same bench and draws the plots). The model reads within 2 codes of the whole circuit at 0.8 V at every corner (``agree``: 0 at tt and sf_cold, 2 at ss_cold, ff_hot and fs_hot). It takes the drawn wire on the line's nodes and the bank's clock pair from the extraction, and leaves out the capture latch's setup time.
 
 Error after trim
 ----------------
 
-The code is decoded to a rail through the typical transfer (tt, 25 C, ``model/decode.csv``). The trim is the code offset, set on trim[5:0], that makes the code read 0.8 V at 0.8 V and 25 C. The error after trim is the worst difference between the decoded and the true rail over 0.6 to 1.0 V.
+The code is decoded to a rail through the typical transfer (tt, 25 C, ``model/decode.csv``). The model takes that transfer from 0.52 to 1.32 V, so the table holds codes 18 to 58. Past its ends the decode extends its end step; in the CI run two trimmed codes went past it, both at sf_cold and -40 C. The trim is the code offset, set on trim[5:0], that makes the code read 0.8 V at 0.8 V and 25 C. The error after trim is the worst difference between the decoded and the true rail over 0.6 to 1.0 V.
 
 .. list-table:: Worst error after trim over 0.6 to 1.0 V (model, all extracted, CI run)
    :header-rows: 1
@@ -233,31 +233,31 @@ The code is decoded to a rail through the typical transfer (tt, 25 C, ``model/de
      - 85 C
    * - tt
      - 0
-     - 88 mV
-     - 12 mV
-     - 102 mV
+     - 95 mV
+     - 13 mV
+     - 101 mV
    * - ss_cold
      - +1
-     - 60 mV
+     - 58 mV
      - 33 mV
-     - 106 mV
+     - 105 mV
    * - ff_hot
      - 0
-     - 95 mV
-     - 24 mV
+     - 96 mV
+     - 25 mV
      - 96 mV
    * - sf_cold
      - +1
-     - 106 mV
-     - 33 mV
+     - 89 mV
+     - 31 mV
      - 93 mV
    * - fs_hot
      - 0
      - 96 mV
-     - 33 mV
-     - 90 mV
+     - 30 mV
+     - 91 mV
 
-The worst is 106 mV at sf_cold, -40 C and ss_cold, 85 C, against the specification's 60 mV. At 25 C the error stays within 33 mV at every corner, and the rest comes from temperature. Above 0.9 V a code is about 40 mV of rail at tt, so a trim one code off its best costs up to that much. The model's code is monotonic in 20 mV steps from 0.6 to 1.32 V at every corner and temperature (0 reversals).
+The worst is 105 mV at ss_cold, 85 C, against the specification's 60 mV. At 25 C the error stays within 33 mV at every corner, and the rest comes from temperature. Above 0.9 V a code is about 40 mV of rail at tt, so a trim one code off its best costs up to that much. The model's code is monotonic in 20 mV steps from 0.6 to 1.32 V at every corner and temperature (0 reversals).
 
 .. image:: error_after_trim.png
 
@@ -287,11 +287,11 @@ Other figures
      - idle at ff_hot, CI run: the synthesised encoder alone on the rail and held in reset, current averaged 110 to 310 ns after the rail settled (8.845 uA)
    * - Sigma of the rail read at 0.6 V before trim
      - at most 45 mV
-     - 15.7 mV (the samples read 571 to 637 mV at 0.6 V through the transfer table of the drawn blocks)
+     - 15.7 mV (the samples read 572 to 638 mV at 0.6 V through the transfer table of the drawn blocks)
      - mismatch, 30 fixed-seed samples of the event generator and a line segment at tt, all extracted, CI run
    * - Edge jitter, an estimate
      - reported
-     - 112 ps at tt, 25 C; at most 290 ps (ss, -40 C), CI run
+     - 112 ps at tt, 25 C; at most 289 ps (ss, -40 C), CI run
      - Model: output noise over slope from .noise of one line stage and of the read, summed over the stages passed. It is not a transient noise run and is likely high, because a stage held at its switching point integrates its full noise.
    * - Code difference between the two data states
      - 2 % of t_eg

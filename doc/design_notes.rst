@@ -227,8 +227,8 @@ The second circuit changes the event generator, the line and the outputs after t
      - nMOS 0.15 / 0.25 um, pMOS 0.6 / 0.13 um, cap_cmim 2 x 2 um on the output
      - Least error after trim of the three attempts below.
    * - Stages S, taps K
-     - 130 stages, 64 taps: every stage from 27 to 61, then ratio 1.025 up to stage 128
-     - The largest count at 0.6 V is at sf_cold. The whole circuit with the extracted event generator read code 59 there, about stage 113. ``make table`` gave 101.7 stages with the first control's schematic and gives 87.2 with the present one, whose schematic carries none of the drawn wires. The smallest count, at ff_hot and 1.32 V, lies above the first tap with at least 4 taps set.
+     - 130 stages, 64 taps: every stage from 27 to 72 except the halt stage 62, then every third stage from 74 to 128
+     - The largest count at 0.6 V is at sf_cold. The whole circuit with the extracted event generator read code 59 there, about stage 113. ``make table`` gave 101.7 stages with the first control's schematic and gives 87.2 with the present one, whose schematic carries none of the drawn wires. The smallest count, at ff_hot and 1.32 V, lies above the first tap with at least 4 taps set. The taps are unit up to stage 72 because the fast corners read 0.6 V near stage 71 (see "Finer taps below stage 73").
    * - Read detector
      - nMOS 1.2 um, pMOS 4.8 um, word line dropped by ``kr_wldrv``
      - See "Read detector lags the bitline at low rail" below.
@@ -432,7 +432,49 @@ Attempt 7 looked inside the event generator. Its supply was split by group in a 
 
 Each row is ``signoff sim signoff/keeprail.toml convert --corner tt`` with every block extracted. Attempt 7 meets the 6 pJ of ``energy_1v2``, with codes 47, 35, 31 and 22 at tt.
 
-In the clean-clone ``.ci/run`` of ff0339a, with convert starting from reset, the energy was 5.69 pJ at tt and 5.68 to 5.77 pJ over the corners, and ``energy_1v2`` is met. Two figures moved the wrong way. The mean step at fs_hot rose from 23.1 to 25.0 mV, because its code at 0.9 V rose by one while the one at 0.6 V, among the taps two stages apart, did not; it stays within the 30 mV limit but over the 24 mV kept as margin, and finer taps past stage 61 would restore it (review finding D8). The sigma of the rail read at 0.6 V rose from 12.7 to 15.7 mV (limit 45 mV), and the read now ends at 0.10 vdd at ss_cold, 0.6 V, against 0.12 before, since the smaller bitline swings further in the detector's delay.
+In the clean-clone ``.ci/run`` of ff0339a, with convert starting from reset, the energy was 5.69 pJ at tt and 5.68 to 5.77 pJ over the corners, and ``energy_1v2`` is met. Two figures moved the wrong way. The mean step at fs_hot rose from 23.1 to 25.0 mV, because its code at 0.9 V rose by one while the one at 0.6 V, among the taps two stages apart, did not; it stays within the 30 mV limit but over the 24 mV kept as margin, and finer taps past stage 61 would restore it (review finding D8; see "Finer taps below stage 73"). The sigma of the rail read at 0.6 V rose from 12.7 to 15.7 mV (limit 45 mV), and the read now ends at 0.10 vdd at ss_cold, 0.6 V, against 0.12 before, since the smaller bitline swings further in the detector's delay.
+
+Finer taps below stage 73
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+fs_hot read 0.6 V at code 40, near stage 71, where the taps that followed stage 61 lay two stages apart, so its 12 codes from 0.6 to 0.9 V gave a mean step of 25.0 mV (review finding D8). The taps now cover every stage from 27 to 72 except the halt stage 62 (tap0 to tap44), then every third stage from 74 to 128 (tap45 to tap63): still 64 taps, reaching stage 128. Above stage 72 lie only the 0.6 V codes of tt, ss_cold and sf_cold, which span 19 to 26 codes from 0.6 to 0.9 V. The transfer table, the typical decode and the line's layout were rebuilt; the line's planted MIM fault moved to stage 75.
+
+convert at the five corners with every block extracted (``signoff sim signoff/keeprail.toml convert --corner C`` on 593b05d; the clean-clone ``.ci/run`` of 00deb16 gave the same figures):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes at 0.6 / 0.8 / 0.9 / 1.2 / 1.32 V
+     - Mean step
+     - Energy at 1.2 V
+   * - tt
+     - 50 / 35 / 31 / 21 / 19
+     - 15.8 mV
+     - 5.687 pJ
+   * - ss_cold
+     - 53 / 35 / 32 / 20 / 18
+     - 14.3 mV
+     - 5.772 pJ
+   * - ff_hot
+     - 45 / 32 / 28 / 20 / 19
+     - 17.7 mV
+     - 5.745 pJ
+   * - sf_cold
+     - 59 / 38 / 33 / 22 / 19
+     - 11.5 mV
+     - 5.681 pJ
+   * - fs_hot
+     - 43 / 32 / 28 / 20 / 18
+     - 20.0 mV
+     - 5.713 pJ
+
+sf_cold reads 59 at 0.6 V, past stage 113, with 5 taps free above it. The line's own sign-off read its taps within 0.047 stage of their runs' straight lines (at most 0.15), with the taps past the halt gate fitted as runs of their own, and the bank captured both of its tap patterns.
+
+Two failures came with the change:
+
+- The line's and the bank's benches carried the old tap stages written out by hand: the line's fit of tap arrivals took its runs from that list, and the bank's tap drivers took their polarity from it. Both were rewritten from ``ip/gen_taps.py``, and ``tests/test_tap_plan.py`` now holds them to the plan.
+- In the clean-clone ``.ci/run`` of 593b05d, ``trim_error`` rose from 106 to 128.7 mV, at sf_cold, -40 C and 0.6 V. That corner reads 59 there and trims to 60, ten codes past the typical decode's last code (50, 602 mV), and the decode extended its end step of 13 mV a code to them. That step held near 0.6 V while the taps there were two stages apart; with taps three stages apart it overstates the typical transfer, which gives 7.5 to 12 mV a code below 0.6 V. The model's typical point now also simulates 0.52 and 0.56 V, and the decode runs through the typical transfer to code 58 (526 mV). The rows' rails stay 0.6 to 1.32 V. In the clean-clone ``.ci/run`` of 00deb16, sf_cold at -40 C then read 88.6 mV, and ``trim_error`` 105.5 mV at ss_cold, 85 C and 0.96 V, where no code lies past the decode; the worst at each of the 15 points is in the datasheet.
 
 Drawing the other blocks
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -491,6 +533,10 @@ The model was the largest part of that run's CPU (about 11,200 s of 26,000 s for
 convert no longer spends a conversion priming the circuit. In func the first conversion after reset reads the same code as the two after it at every corner, with conversion times within 0.1 %, so the five conversions at 0.6, 0.8, 0.9, 1.2 and 1.32 V follow reset directly. At tt it read codes 48, 35, 31, 21 and 19 and 5.69 pJ (``signoff sim signoff/keeprail.toml convert --corner tt``). The transfer table now runs before the block configurations start, so its 80 runs have every core.
 
 ``reltol=1e-3`` was tried once more on this build. At tt, convert read codes 49, 36, 33, 23 and 20 and 6.049 pJ in 9 minutes, against 50, 36, 33, 23, 20 and 6.047 pJ in 16 minutes at 1e-4 (before the bitline MIMs were cut). func and convert at ss_cold ran, but both stopped at sf_cold with a time step too small 1.24 us into the run (``signoff sim`` of a copy of ``signoff/keeprail.toml`` with the option changed). The benches stay at 1e-4.
+
+The clean-clone ``bash .ci/run`` of 593b05d (the finer taps) took 42.5 minutes and exited 0: 156 s for the transfer table, 2250 s for the rows of ``signoff/keeprail.toml`` (SIGNOFF OPEN, 20 of 21 rows met, only ``trim_error`` open, at 128.7 mV), 91 s for its faults, every block configuration in SIGNOFF PASS and 260 tests passed. That of 00deb16 (the decode to 0.52 V) took 47.7 minutes and exited 0, with 2533 s for the rows of ``signoff/keeprail.toml`` (SIGNOFF OPEN, 20 of 21 met, ``trim_error`` open at 105.5 mV), every block configuration in SIGNOFF PASS and 262 tests passed. That is over the 45 minutes aimed at. Its model points took 309 to 376 s of ngspice time each, as before, and the typical one 349 s with its two extra rails. func and convert each ran 12 to 15 minutes a run, all with the block configurations beside them. recover, the last bench that signoff starts, began when the model and agree were still running and ended 3.5 minutes after every other bench, 6.4 minutes after it began. A longest time step of 5 ns in recover, to skip its idle stretches faster, stopped with a time step too small 70 ns into the rail ramp, at the start tree's launch node (``signoff sim signoff/keeprail.toml recover --corner tt`` on a copy), so the benches keep the 1 ns of their time step as their longest step.
+
+``signoff run signoff/BLOCK.toml --release -j 1`` on 00deb16 (in the clone of that CI run) gave SIGNOFF PASS for each of the five block configurations, with the planted faults of the event generator and the line caught. ``signoff run signoff/keeprail.toml --release`` on the same clone ended in SIGNOFF FAIL after 2689 s of rows, with 20 of 21 rows passed and both faults caught: ``trim_error`` read as an error, because signoff reads the lock's out_of_reach records as file paths, as on 0ed1788. ``idle_current`` was met this time (the clone held the encoder netlist). The run printed nothing about the project rows ``read-trip`` and ``brown-out-mode``.
 
 Crossings
 ~~~~~~~~~

@@ -176,7 +176,7 @@ The first whole circuit was read netlist by netlist and measured at block level 
      - mean_step met by one code
      - ff_hot read 27.3 mV from 11 codes.
      - moderate
-     - The built line (short nMOS with MIM loads) takes taps on every stage from 27 to 61 and then at a ratio of 1.025. Its block sweeps give a worst mean step of 20.0 mV (fs, 85 C), and convert in the clean-clone CI run gave 20 mV at ff_hot and fs_hot.
+     - The built line (short nMOS with MIM loads) took taps on every stage from 27 to 61 and then at a ratio of 1.025. Its block sweeps gave a worst mean step of 20.0 mV (fs, 85 C), and convert in the clean-clone CI run gave 20 mV at ff_hot and fs_hot. The taps now run on every stage up to 72 (finding D8).
      - convert at every corner (``mean_step``).
    * - C7
      - Comments that contradict measurements
@@ -228,7 +228,7 @@ A clean clone of 0d8ed15 ran ``bash .ci/run`` green in 55 minutes with 17 of 19 
      - CI over its time
      - 55 minutes on a clean clone. func runs twice at tt, 0.8 V, and the model took about 8100 s of CPU.
      - moderate
-     - The model simulates its blocks at every other rail and splines their delays between, and sizes the event generator's windows from a fit to the last CI run, so at most one point runs twice (311 to 383 s of ngspice time a point in the clean-clone run of ff0339a, against 592 to 1142 s in that of 56112a6). convert starts from reset without a priming conversion. The transfer table runs before the drawn blocks sign off in the background. func's second run at tt, 0.8 V comes from how signoff schedules ``function_tt`` and ``function_corners``, and was not removed. ``reltol=1e-3`` was tried again and stopped at sf_cold. The clean-clone run of ff0339a took 43 minutes, with every block extracted.
+     - The model simulates its blocks at every other rail and splines their delays between, and sizes the event generator's windows from a fit to the last CI run, so at most one point runs twice (311 to 383 s of ngspice time a point in the clean-clone run of ff0339a, against 592 to 1142 s in that of 56112a6). convert starts from reset without a priming conversion. The transfer table runs before the drawn blocks sign off in the background. func's second run at tt, 0.8 V comes from how signoff schedules ``function_tt`` and ``function_corners``, and was not removed. ``reltol=1e-3`` was tried again and stopped at sf_cold. The clean-clone run of ff0339a took 43 minutes, with every block extracted, that of 593b05d 42.5 minutes and that of 00deb16 47.7 minutes, over the 45 minutes aimed at, with the same benches and one model point 2 rails longer. A 5 ns longest time step in recover stopped with a time step too small during the rail ramp and was not kept.
      - The clean-clone ``bash .ci/run`` recorded in the design notes.
    * - D4
      - Mismatch decode from the schematic table
@@ -258,8 +258,14 @@ A clean clone of 0d8ed15 ran ``bash .ci/run`` green in 55 minutes with 17 of 19 
      - Mean step margin at fs_hot
      - After the control's drivers were sized to their loads and the bitline MIMs cut to 18 um, convert at fs_hot read codes 40 and 28 at 0.6 and 0.9 V, one higher at 0.9 V than before, so the mean step rose from 23.1 to 25.0 mV against the 24 mV kept as margin (the limit is 30 mV). At fs_hot the 0.6 V code lies among the taps two stages apart, so one code more at 0.9 V costs 2 mV.
      - minor
-     - Not fixed in this revision. Unit taps up to about stage 73, with taps three stages apart above, would give fs_hot about 18 codes from 0.6 to 0.9 V; it needs the tap plan, the line and bank drawings and the transfer table rebuilt.
-     - convert at every corner (``mean_step``).
+     - Taps on every stage from 27 to 72 except the halt stage, then every third stage from 74 to 128 (593b05d). The line's and the bank's layouts, benches and planted fault, the transfer table and the typical decode were rebuilt. convert at fs_hot reads 43 and 28, a mean step of 20.0 mV, and 11.5 to 17.7 mV at the other corners (clean-clone run of 593b05d).
+     - convert at every corner (``mean_step``); ``tests/test_tap_plan.py`` holds the line's and the bank's benches to the plan.
+   * - D9
+     - Decode's end step past the typical codes
+     - In the clean-clone run of 593b05d, sf_cold at -40 C read code 59 at 0.6 V and trimmed to 60, ten codes past the typical decode's last code (50), which the decode reached by extending its end step of 13 mV a code. The error after trim rose from 106 to 128.7 mV there.
+     - minor (the row is out of reach either way)
+     - The model's typical point also simulates 0.52 and 0.56 V, so the decode runs through the typical transfer to code 58 (00deb16). sf_cold at -40 C reads 88.6 mV; the worst is 105.5 mV at ss_cold, 85 C (clean-clone run of 00deb16).
+     - The model bench at every corner and temperature (``trim_error``); ``tests/test_model.py``.
 
 Plan review of the release
 --------------------------

@@ -22,7 +22,7 @@ keeprail is a reference-free supply monitor for IHP SG13G2. It turns the rail of
               +-------+-------------+----------+--------------+---------->|              |
                                    tap[63:0]                              +--------------+
 ```
-The start tree launches go and line_in together, once the event generator has signalled ready after reset. The event generator writes the cell, restores the bitlines and reads the cell back, and its stop marks the end of the read. The delay line has 130 stages and 64 taps. The taps sit at every stage from 27 to 61 (tap0 to tap34) and then each about 2.5 % further along the line than the one before, up to tap63 at stage 128. The stop tree turns stop into 8 clock pairs, each closing a group of 8 neighbouring latches, and raises done. Once the bank has closed it also lowers run, which parks the line's stage 63, so at 0.9 V and above the edge stops there instead of running the whole line. done waits for stage 62 (last) to rise and fall again. rst_n goes to the start tree, the event generator and the stop tree.
+The start tree launches go and line_in together, once the event generator has signalled ready after reset. The event generator writes the cell, restores the bitlines and reads the cell back, and its stop marks the end of the read. The delay line has 130 stages and 64 taps. The taps sit at every stage from 27 to 72 except the halt stage 62 (tap0 to tap44), then at every third stage from 74 to 128 (tap45 to tap63). The stop tree turns stop into 8 clock pairs, each closing a group of 8 neighbouring latches, and raises done. Once the bank has closed it also lowers run, which parks the line's stage 63, so at 0.9 V and above the edge stops there instead of running the whole line. done waits for stage 62 (last) to rise and fall again. rst_n goes to the start tree, the event generator and the stop tree.
 
 The code is the number of therm bits set, and it falls as the rail rises.
 
@@ -111,7 +111,7 @@ To run the whole circuit at the typical corner, converting at 0.6, 0.8, 0.9 and 
 make demo
 ```
 
-The demo runs the convert testbench through `signoff sim` on one core, with every block extracted, and took 14 minutes on a fresh clone of 0ed1788 (with a release run of `signoff/keeprail.toml` sharing the machine). Every 30 s it prints the time so far and the step that the run has reached. At the end it prints a table of rail and code, with the conversion time and the energy where the testbench prints them, followed by signoff's verdict on each row. A figure that misses its limit is marked `missed` and does not stop the demo. The demo exits with 0 when the circuit converted at every rail, and with 1 when the run failed or gave no code at a rail. `python3 bench/demo.py --corner ff_hot` runs it at another corner of `signoff/keeprail.limits.toml`.
+The demo runs the convert testbench through `signoff sim` on one core, with every block extracted, and `make demo`, its setup and layout included, took 15 min 45 s on a fresh clone of 00deb16, with a release run of `signoff/keeprail.toml` sharing the machine; `make test` took 5 s there. Every 30 s it prints the time so far and the step that the run has reached. At the end it prints a table of rail and code, with the conversion time and the energy where the testbench prints them, followed by signoff's verdict on each row. A figure that misses its limit is marked `missed` and does not stop the demo. The demo exits with 0 when the circuit converted at every rail, and with 1 when the run failed or gave no code at a rail. `python3 bench/demo.py --corner ff_hot` runs it at another corner of `signoff/keeprail.limits.toml`.
 
 The demo leaves its results in `build/demo`:
 
@@ -125,36 +125,36 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OP
 
 ## Results
 
-The datasheet (`doc/datasheet.rst`) gives every figure with the run that made it. The summary below comes from the clean-clone `bash .ci/run` of revision ff0339a (43 minutes, empty HOME), with all six parts (event generator core and control, start tree, line, stop tree and capture bank) drawn and extracted, in ngspice 45 with the kit's PSP models. `build/signoff/keeprail/spec/table.md` holds the full table after `bash .ci/run`.
+The datasheet (`doc/datasheet.rst`) gives every figure with the run that made it. The summary below comes from the clean-clone `bash .ci/run` of revision 00deb16 (48 minutes, empty HOME), with all six parts (event generator core and control, start tree, line, stop tree and capture bank) drawn and extracted, in ngspice 45 with the kit's PSP models. `build/signoff/keeprail/spec/table.md` holds the full table after `bash .ci/run`.
 
 | Figure | Limit | Where | Value | Status |
 |---|---|---|---|---|
 | func errors (power-up, three conversions) | 0 | tt at 0.6, 0.8 and 1.32 V, every corner at its own rail | 0 | met |
 | Reset inside a conversion, start held high | 0 errors | tt, 0.8 V | 0 | met |
-| Code at 0.6 / 0.8 / 0.9 / 1.2 V | in rail order | tt | 48 / 35 / 31 / 21 | met |
+| Code at 0.6 / 0.8 / 0.9 / 1.2 V | in rail order | tt | 50 / 35 / 31 / 21 | met |
 | Order margin | at least 1 code | every corner | 3 (ss_cold) | met |
-| Mean step 0.6 to 0.9 V | at most 30 mV | every corner | 25.0 mV (fs_hot) | met |
+| Mean step 0.6 to 0.9 V | at most 30 mV | every corner | 20.0 mV (fs_hot) | met |
 | Conversion at 0.6 V | at most 1000 ns | every corner | 466 ns (ss_cold) | met |
 | Conversion at 1.2 V | at most 20 ns | every corner | 10.4 ns (ss_cold) | met |
 | Energy at 1.2 V | at most 6 pJ | tt | 5.69 pJ (5.68 to 5.77 pJ over the corners) | met |
-| Leaf skew and clk-clkb gap, 1.32 V | at most 0.3 stage | fs_hot and ff_hot | 0.066 and 0.155 stage | met |
+| Leaf skew and clk-clkb gap, 1.32 V | at most 0.3 stage | fs_hot and ff_hot | 0.064 and 0.155 stage | met |
 | Idle current, 1.32 V, 85 C | at most 2 uA | ff_hot | 1.23 uA (encoder leakage 8.85 uA beside it, from its own deck) | met |
 | Sigma before trim, 0.6 V | at most 45 mV | tt, 30 samples | 15.7 mV | met |
 | Blocks alone (`signoff/BLOCK.toml`) | DRC 0, LVS matched, each block's rows | event generator, start tree, line, stop tree, capture bank | SIGNOFF PASS for all five, with the line's and the event generator's planted faults caught | met |
 | Code reversals, 0.6 to 1.32 V | 0 | model, every corner, -40, 25 and 85 C | 0 | met |
 | Model's data skew of t_eg, 0.6 to 1.32 V | at most 2 % | model, tt, 25 C | 0.26 % | met |
-| Error after trim, 0.6 to 1.0 V | at most 60 mV | model, every corner, -40, 25 and 85 C | 106 mV (sf_cold, -40 C); 12 mV at tt, 25 C | missed, out of reach, pending |
-| Model against the circuit at 0.8 V | at most 2 codes | every corner | 2 (ff_hot, fs_hot) | met |
+| Error after trim, 0.6 to 1.0 V | at most 60 mV | model, every corner, -40, 25 and 85 C | 105 mV (ss_cold, 85 C); 13 mV at tt, 25 C | missed, out of reach, pending |
+| Model against the circuit at 0.8 V | at most 2 codes | every corner | 2 (ss_cold, ff_hot, fs_hot) | met |
 | Encoder testbench and reset test | 0 errors, 0 unknown outputs | Icarus | 0 and 0 | met |
 | Encoder routing, slack at slow and fast Liberty, 5 % derate | 0, at least 0 ns | OpenROAD flow | 0, 0.36 ns, 0.099 ns (`bash flow/run.sh`) | met |
 
 ### Code against rail
 
-At tt and 25 C, every part extracted (the clean-clone `bash .ci/run` of ff0339a, convert at tt):
+At tt and 25 C, every part extracted (the clean-clone `bash .ci/run` of 00deb16, convert at tt):
 
 | Rail | 0.6 V | 0.8 V | 0.9 V | 1.2 V |
 |---|---|---|---|---|
-| Code | 48 | 35 | 31 | 21 |
+| Code | 50 | 35 | 31 | 21 |
 
 The encoder's code adds the trim to this count. Its clock at 50 MHz is timed from 1.08 V up; below that, the datasheet gives the highest clock at each rail.
 

@@ -534,7 +534,7 @@ convert no longer spends a conversion priming the circuit. In func the first con
 
 ``reltol=1e-3`` was tried once more on this build. At tt, convert read codes 49, 36, 33, 23 and 20 and 6.049 pJ in 9 minutes, against 50, 36, 33, 23, 20 and 6.047 pJ in 16 minutes at 1e-4 (before the bitline MIMs were cut). func and convert at ss_cold ran, but both stopped at sf_cold with a time step too small 1.24 us into the run (``signoff sim`` of a copy of ``signoff/keeprail.toml`` with the option changed). The benches stay at 1e-4.
 
-The clean-clone ``bash .ci/run`` of 593b05d (the finer taps) took 42.5 minutes and exited 0: 156 s for the transfer table, 2250 s for the rows of ``signoff/keeprail.toml`` (SIGNOFF OPEN, 20 of 21 rows met, only ``trim_error`` open, at 128.7 mV), 91 s for its faults, every block configuration in SIGNOFF PASS and 260 tests passed. That of 00deb16 (the decode to 0.52 V) took 47.7 minutes and exited 0, with 2533 s for the rows of ``signoff/keeprail.toml`` (SIGNOFF OPEN, 20 of 21 met, ``trim_error`` open at 105.5 mV), every block configuration in SIGNOFF PASS and 262 tests passed. That is over the 45 minutes aimed at. Its model points took 309 to 376 s of ngspice time each, as before, and the typical one 349 s with its two extra rails. func and convert each ran 12 to 15 minutes a run, all with the block configurations beside them. recover, the last bench that signoff starts, began when the model and agree were still running and ended 3.5 minutes after every other bench, 6.4 minutes after it began. A longest time step of 5 ns in recover, to skip its idle stretches faster, stopped with a time step too small 70 ns into the rail ramp, at the start tree's launch node (``signoff sim signoff/keeprail.toml recover --corner tt`` on a copy), so the benches keep the 1 ns of their time step as their longest step.
+The clean-clone ``bash .ci/run`` of 593b05d (the finer taps) took 42.5 minutes and exited 0: 156 s for the transfer table, 2250 s for the rows of ``signoff/keeprail.toml`` (SIGNOFF OPEN, 20 of 21 rows met, only ``trim_error`` open, at 128.7 mV), 91 s for its faults, every block configuration in SIGNOFF PASS and 260 tests passed. That of 00deb16 (the decode to 0.52 V) took 47.7 minutes and exited 0, with 2533 s for the rows of ``signoff/keeprail.toml`` (SIGNOFF OPEN, 20 of 21 met, ``trim_error`` open at 105.5 mV), every block configuration in SIGNOFF PASS and 262 tests passed. That of 22ed24b, which changed only the documents, took 46.3 minutes (2454 s for the rows, 120 s for the faults) with the same figures and verdicts. Both are over the 45 minutes aimed at. The model points of 00deb16 took 309 to 376 s of ngspice time each, as before, and the typical one 349 s with its two extra rails. func and convert each ran 12 to 15 minutes a run, all with the block configurations beside them. recover, the last bench that signoff starts, began when the model and agree were still running and ended 3.5 minutes after every other bench, 6.4 minutes after it began. A longest time step of 5 ns in recover, to skip its idle stretches faster, stopped with a time step too small 70 ns into the rail ramp, at the start tree's launch node (``signoff sim signoff/keeprail.toml recover --corner tt`` on a copy), so the benches keep the 1 ns of their time step as their longest step.
 
 ``signoff run signoff/BLOCK.toml --release -j 1`` on 00deb16 (in the clone of that CI run) gave SIGNOFF PASS for each of the five block configurations, with the planted faults of the event generator and the line caught. ``signoff run signoff/keeprail.toml --release`` on the same clone ended in SIGNOFF FAIL after 2689 s of rows, with 20 of 21 rows passed and both faults caught: ``trim_error`` read as an error, because signoff reads the lock's out_of_reach records as file paths, as on 0ed1788. ``idle_current`` was met this time (the clone held the encoder netlist). The run printed nothing about the project rows ``read-trip`` and ``brown-out-mode``.
 

@@ -228,7 +228,7 @@ A clean clone of 0d8ed15 ran ``bash .ci/run`` green in 55 minutes with 17 of 19 
      - CI over its time
      - 55 minutes on a clean clone. func runs twice at tt, 0.8 V, and the model took about 8100 s of CPU.
      - moderate
-     - The model simulates its blocks at every other rail and splines their delays between, and sizes the event generator's windows from a fit to the last CI run, so at most one point runs twice (311 to 383 s of ngspice time a point in the clean-clone run of ff0339a, against 592 to 1142 s in that of 56112a6). convert starts from reset without a priming conversion. The transfer table runs before the drawn blocks sign off in the background. func's second run at tt, 0.8 V comes from how signoff schedules ``function_tt`` and ``function_corners``, and was not removed. ``reltol=1e-3`` was tried again and stopped at sf_cold. The clean-clone run of ff0339a took 43 minutes, with every block extracted, that of 593b05d 42.5 minutes and that of 00deb16 47.7 minutes, over the 45 minutes aimed at, with the same benches and one model point 2 rails longer. A 5 ns longest time step in recover stopped with a time step too small during the rail ramp and was not kept.
+     - The model simulates its blocks at every other rail and splines their delays between, and sizes the event generator's windows from a fit to the last CI run, so at most one point runs twice (311 to 383 s of ngspice time a point in the clean-clone run of ff0339a, against 592 to 1142 s in that of 56112a6). convert starts from reset without a priming conversion. The transfer table runs before the drawn blocks sign off in the background. func's second run at tt, 0.8 V comes from how signoff schedules ``function_tt`` and ``function_corners``, and was not removed. ``reltol=1e-3`` was tried again and stopped at sf_cold. The clean-clone run of ff0339a took 43 minutes, with every block extracted, that of 593b05d 42.5 minutes, and those of 00deb16 and 22ed24b 47.7 and 46.3 minutes, over the 45 minutes aimed at, with the same benches and one model point 2 rails longer. A 5 ns longest time step in recover stopped with a time step too small during the rail ramp and was not kept.
      - The clean-clone ``bash .ci/run`` recorded in the design notes.
    * - D4
      - Mismatch decode from the schematic table

@@ -8,12 +8,13 @@ HERE = pathlib.Path(__file__).resolve().parent
 # tap plan
 # Every stage from FIRST_TAP to UNIT_TAPS is tapped but the halt stage, then
 # every COARSE_STEP-th stage, counted down from stage STAGES - 2. The fast
-# corners read 0.6 V near stage 71, so unit taps up to there keep their mean
-# step from 0.6 to 0.9 V near 19 mV; above stage 72 lie only the slower
-# corners' low rails, whose counts span more stages. The line runs 28 stages past the largest
-# block-sweep count (102 at sf, -40 C, 0.6 V), because the extracted core,
-# the stop tree and the output loads add about 11 % to it. The stage count
-# must be even, so that the tail carries the start edge's own polarity.
+# corners read 0.6 V near stage 71, so unit taps up to there hold their mean
+# step from 0.6 to 0.9 V to 20 mV (convert at fs_hot); above stage 72 lie
+# only the slower corners' low rails, whose counts span more stages. The
+# line runs 28 stages past the largest block-sweep count (102 at sf, -40 C,
+# 0.6 V), because the extracted core, the stop tree and the output loads add
+# about 11 % to it. The stage count must be even, so that the tail carries
+# the start edge's own polarity.
 STAGES = 130
 # The drawn line is an array of LINE_ROWS rows of stages at one pitch. Each
 # tapped stage sits in the top row under its pin, the untapped stages before

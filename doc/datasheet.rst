@@ -221,7 +221,7 @@ The plot comes from the model at 25 C, in 20 mV steps, with the blocks simulated
 Error after trim
 ----------------
 
-The code is decoded to a rail through the typical transfer (tt, 25 C, ``model/decode.csv``). The model takes that transfer from 0.52 to 1.32 V, so the table holds codes 18 to 58. Past its ends the decode extends its end step; in the CI run two trimmed codes went past it, both at sf_cold and -40 C. The trim is the code offset, set on trim[5:0], that makes the code read 0.8 V at 0.8 V and 25 C. The error after trim is the worst difference between the decoded and the true rail over 0.6 to 1.0 V.
+The code is decoded to a rail through the typical transfer (tt, 25 C, ``model/decode.csv``). The model takes that transfer from 0.52 to 1.32 V, so the table holds codes 18 to 58. Past its ends the decode extends its end step; in the CI run two trimmed codes went past it, both at sf_cold and -40 C. The trim is the code offset, set on trim[5:0], that makes the code read 0.8 V at 0.8 V and 25 C. With mismatch, the two data states of one die can differ by more than the 2 % bar (a failing case at tt, 0.6 V), so find the trim from the mean of two successive conversions. The error after trim is the worst difference between the decoded and the true rail over 0.6 to 1.0 V.
 
 .. list-table:: Worst error after trim over 0.6 to 1.0 V (model, all extracted, CI run)
    :header-rows: 1
@@ -295,7 +295,7 @@ Other figures
      - Model: output noise over slope from .noise of one line stage and of the read, summed over the stages passed. It is not a transient noise run and is likely high, because a stage held at its switching point integrates its full noise.
    * - Code difference between the two data states
      - 2 % of t_eg
-     - 0.30 % at tt, 0.6 V and at most 0.39 % over the corners; 0.26 % in the model at tt, 25 C
+     - without mismatch, 0.30 % at tt, 0.6 V and at most 0.39 % over the corners, and 0.26 % in the model at tt, 25 C
      - ``signoff run signoff/eventgen.toml`` in the CI run, core and control extracted; model at every corner and temperature
    * - Area
      - 
@@ -318,7 +318,7 @@ Every analog block is drawn with the kit's PCells, placed one at a time by a sho
    * - Event generator core
      - ``layout/eventgen.py``, ``signoff/eventgen.toml``
      - 43.2 x 33.9 um (1462 um\ :sup:`2`)
-     - three conversions with 0 errors and a data skew of at most 0.17 % at 0.6 V, every corner
+     - three conversions with 0 errors and a data skew of at most 0.17 % at 0.6 V without mismatch, every corner
    * - Event generator control
      - ``layout/eg_control.py``, ``signoff/eventgen.toml``
      - 45.9 x 25.6 um (1175 um\ :sup:`2`), 196 MOS

@@ -146,7 +146,7 @@ The first whole circuit was read netlist by netlist and measured at block level 
      - Write data changes on reset release while the word line and enable are on
      - tt, 0.6 V: blb pulled to 0.29 V and qb dipped to 0.55 V when rst_n rose. ss, -40 C: precharge came on only after go.
      - serious
-     - The write data is held at 0 until the control's ``ready`` is set, which needs rst_n high, the enable low and both bitlines above the restore trip. The start tree launches go and line_in only after ``ready``. The least time from rst_n rising to start rising is 150 ns; ``ready`` comes 99 ns after rst_n at ss_cold, 0.6 V, with the core and control drawn and extracted. The high side of the cell now stays above 0.98 vdd through the release.
+     - The write data is held at 0 until the control's ``ready`` is set, which needs rst_n high, the enable low and both bitlines above the restore trip. The start tree launches go and line_in only after ``ready``. The least time from rst_n rising to start rising is 150 ns; ``ready`` comes at most 123 ns after rst_n (ss_cold, 0.6 V, ``signoff run signoff/eventgen.toml``, core and control extracted). The high side of the cell now stays above 0.98 vdd through the release.
      - The event generator's bench (``eg_function``) prints ``release_dip_vdd``, ``release_ns`` and ``ready_ns`` at every corner. func and convert start their first conversion 150 ns after rst_n rises.
    * - C2
      - The read detector trips near ground
@@ -266,6 +266,12 @@ A clean clone of 0d8ed15 ran ``bash .ci/run`` green in 55 minutes with 17 of 19 
      - minor (the row is out of reach either way)
      - The model's typical point also simulates 0.52 and 0.56 V, so the decode runs through the typical transfer to code 58 (00deb16). sf_cold at -40 C reads 88.6 mV; the worst is 105.5 mV at ss_cold, 85 C (clean-clone run of 00deb16).
      - The model bench at every corner and temperature (``trim_error``); ``tests/test_model.py``.
+   * - D10
+     - Data-state skew given without its condition
+     - With mismatch, one die's two data states can differ by more than 2 % of t_eg (tt, 0.6 V).
+     - minor
+     - The datasheet marks its figures as without mismatch and finds the trim from two conversions' mean.
+     - Documents only.
 
 Plan review of the release
 --------------------------

@@ -88,7 +88,7 @@ The subcircuit's pins are, in this order:
 ## Conversion protocol
 
 1. Hold rst_n low while the rail ramps and for at least 600 ns after the rail is up, so that the line flushes what power-up left in it.
-2. Raise start at least 150 ns after rst_n has risen, and only while done is low. The event generator raises its internal ready 99 ns after rst_n at ss_cold, 0.6 V, and the start tree holds an earlier start until then.
+2. Raise start at least 150 ns after rst_n has risen, and only while done is low. The event generator raises its internal ready at most 123 ns after rst_n (ss_cold, 0.6 V), and the start tree holds an earlier start until then.
 3. done rises when therm has been captured. Take the code, which is the number of therm bits set.
 4. Keep start high until the code has been taken, then lower it.
 5. done falls only after start has fallen, the event generator has returned to idle and the start edge has left the line up to its halt gate, so the next conversion always starts on an empty line.
@@ -142,7 +142,7 @@ The datasheet (`doc/datasheet.rst`) gives every figure with the run that made it
 | Sigma before trim, 0.6 V | at most 45 mV | tt, 30 samples | 15.7 mV | met |
 | Blocks alone (`signoff/BLOCK.toml`) | DRC 0, LVS matched, each block's rows | event generator, start tree, line, stop tree, capture bank | SIGNOFF PASS for all five, with the line's and the event generator's planted faults caught | met |
 | Code reversals, 0.6 to 1.32 V | 0 | model, every corner, -40, 25 and 85 C | 0 | met |
-| Model's data skew of t_eg, 0.6 to 1.32 V | at most 2 % | model, tt, 25 C | 0.26 % | met |
+| Model's data skew of t_eg, 0.6 to 1.32 V | at most 2 % | model, tt, 25 C, no mismatch | 0.26 % | met |
 | Error after trim, 0.6 to 1.0 V | at most 60 mV | model, every corner, -40, 25 and 85 C | 105 mV (ss_cold, 85 C); 13 mV at tt, 25 C | missed, out of reach, pending |
 | Model against the circuit at 0.8 V | at most 2 codes | every corner | 2 (ss_cold, ff_hot, fs_hot) | met |
 | Encoder testbench and reset test | 0 errors, 0 unknown outputs | Icarus | 0 and 0 | met |

@@ -270,7 +270,7 @@ A clean clone of 0d8ed15 ran ``bash .ci/run`` green in 55 minutes with 17 of 19 
      - Data-state skew given without its condition
      - With mismatch, one die's two data states can differ by more than 2 % of t_eg (tt, 0.6 V).
      - minor
-     - The datasheet marks its figures as without mismatch and finds the trim from two conversions' mean.
+     - The datasheet marks its figures as without mismatch and tells you to find the trim from the mean of two conversions.
      - Documents only.
 
 Plan review of the release
